@@ -1,0 +1,481 @@
+"""Parasitic-tolerant minimum-capacitance sizing of the composite delay-and-add biquad."""
+
+import argparse
+import dataclasses
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy import linalg, optimize
+
+BOLTZMANN = 1.380649e-23
+CAPACITORS = ("c1", "cs1", "co1", "c3", "c4", "cs2", "co2", "c5", "c6")
+SECTIONS = {"caps1": ("c1", "cs1", "co1", "c3"), "caps2": ("c4", "cs2", "co2", "c5", "c6")}
+FLOATING = ("x1", "x2")
+
+# Switching table: (top net, bottom net) in the even phase PH1 and the odd phase PH2
+SWITCHING = {
+    "c1": {"even": ("x1", "vin"), "odd": ("vcm", "vcm")},
+    "cs1": {"even": ("x1", "vss"), "odd": ("o1", "vss")},
+    "co1": {"even": ("vcm", "vss"), "odd": ("x1", "vss")},
+    "c3": {"even": ("o2", "vcm"), "odd": ("x1", "o1")},
+    "c4": {"even": ("x2", "o1"), "odd": ("vcm", "vcm")},
+    "cs2": {"even": ("x2", "vss"), "odd": ("o2", "vss")},
+    "co2": {"even": ("vcm", "vss"), "odd": ("x2", "vss")},
+    "c5": {"even": ("vcm", "o1"), "odd": ("x2", "o2")},
+    "c6": {"even": ("vcm", "vin"), "odd": ("x2", "o2")},
+}
+
+# MIM capacitance, fF per um2 and per um of edge
+MIM_AREA = 1.5
+MIM_EDGE = 0.04
+GRID_UM = 0.005
+
+
+class SizingError(ValueError):
+    """The request or the parasitics cannot give a physical design."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Target:
+    fs: float
+    f0: float
+    q: float
+    gain: float = 1.0
+
+    def check(self):
+        for name in ("fs", "f0", "q", "gain"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise SizingError(f"{name} must be a finite number, not {value!r}")
+        if self.fs <= 0 or self.f0 <= 0:
+            raise SizingError("fs and f0 must be positive")
+        if self.f0 >= self.fs / 2:
+            raise SizingError(f"f0 = {self.f0:g} Hz is not below fs/2 = {self.fs / 2:g} Hz")
+        if self.q < 0.5:
+            raise SizingError(f"Q = {self.q:g} is below 0.5, which this bandpass section does not realize")
+        if not 0 < self.gain:
+            raise SizingError("the midband gain must be positive")
+
+
+@dataclasses.dataclass(frozen=True)
+class Coefficients:
+    hd: float
+    a1d: float
+    a2d: float
+
+
+def bilinear_bandpass(target):
+    """hD (1 - z^-2) / (1 - a1D z^-1 + a2D z^-2), prewarped so that the peak sits at f0."""
+    target.check()
+    t = math.tan(math.pi * target.f0 / target.fs)
+    denominator = 1 + t / target.q + t * t
+    return Coefficients(target.gain * (t / target.q) / denominator, 2 * (1 - t * t) / denominator,
+                        (1 - t / target.q + t * t) / denominator)
+
+
+def minimum_capacitance_m(coefficients):
+    """Raut, section 4.4, eqn. 4.17."""
+    c = coefficients
+    if not 0 < c.hd < 1:
+        raise SizingError(f"hD = {c.hd:g} must lie between 0 and 1 for the minimum-capacitance scheme")
+    return 1 + math.sqrt((1 - c.hd) * (c.hd + c.a2d)) / c.a1d
+
+
+def closed_form(coefficients, f1, f2):
+    """Raut, section 4.4, eqn. 4.18, with no parasitics and unity gain."""
+    c, m = coefficients, minimum_capacitance_m(coefficients)
+    c4 = f1 / m
+    return {"c1": c.hd * f1, "cs1": (1 - c.hd) * f1, "co1": f2, "c3": m * c.a1d * f2 / (1 - c.hd),
+            "c4": c4, "cs2": f1 - c4, "co2": f2, "c5": c.a2d * f2 / (c.a1d * (m - 1)),
+            "c6": c.hd * f2 / (c.a1d * (m - 1))}
+
+
+def section_coefficients(caps, gains=(1.0, 1.0)):
+    """A1, A3, B1, B2, B3 of the two sections, from the capacitor ratios alone."""
+    g1, g2 = gains
+    a1 = caps["c1"] / (caps["c1"] + caps["cs1"])
+    a3 = caps["cs1"] / (caps["c1"] + caps["cs1"]) * caps["c3"] / caps["co1"]
+    b1 = caps["c4"] / (caps["c4"] + caps["cs2"])
+    b2 = (1 - b1) * caps["c5"] / caps["co2"]
+    b3 = (1 - b1) * caps["c6"] / caps["co2"]
+    return {"A1": a1, "A3": a3, "B1": b1, "B2": b2, "B3": b3}
+
+
+@dataclasses.dataclass
+class Parasitics:
+    """Capacitance to ground in farads: fixed on each UGA input node, and riding on each capacitor's top plate."""
+
+    node: dict = dataclasses.field(default_factory=lambda: {"x1": 0.0, "x2": 0.0})
+    top: dict = dataclasses.field(default_factory=dict)
+
+    def check(self):
+        for where, value in [*self.node.items(), *self.top.items()]:
+            if not (isinstance(value, (int, float)) and math.isfinite(value)) or value < 0:
+                raise SizingError(f"the parasitic at {where} must be a capacitance of zero or more, not {value!r}")
+        if unknown := set(self.node) - set(FLOATING) or set(self.top) - set(CAPACITORS):
+            raise SizingError(f"parasitics at unknown places: {sorted(unknown)}")
+
+    def at_node(self, node, phase):
+        """What the input node sees in one phase: its own part and the top plates switched onto it."""
+        return self.node.get(node, 0.0) + sum(self.top.get(name, 0.0) for name, table in SWITCHING.items()
+                                              if table[phase][0] == node)
+
+
+def _net_rows(gains):
+    """Each net as a row over the vector (x1, x2, vin)."""
+    g1, g2 = gains
+    return {"x1": np.array([1.0, 0, 0]), "x2": np.array([0, 1.0, 0]), "vin": np.array([0, 0, 1.0]),
+            "o1": np.array([g1, 0, 0]), "o2": np.array([0, g2, 0]), "vcm": np.zeros(3), "vss": np.zeros(3)}
+
+
+def _plate_charges(caps, parasitics, phase, nets):
+    """{(capacitor, plate): charge row over (x1, x2, vin)} with the plates wired as in this phase."""
+    found = {}
+    for name, value in caps.items():
+        top, bottom = SWITCHING[name][phase]
+        across = nets[top] - nets[bottom]
+        found[(name, "top")] = value * across + parasitics.top.get(name, 0.0) * nets[top]
+        found[(name, "bottom")] = -value * across
+    return found
+
+
+def phase_matrices(caps, parasitics, gains, phase):
+    """Charge conservation on x1 and x2 as the circuit enters this phase from the other one.
+
+    Returns (L, R): L (x1, x2, vin)_new = R (x1, x2, vin)_old + injected charge.
+    """
+    other = "odd" if phase == "even" else "even"
+    nets = _net_rows(gains)
+    new, old = _plate_charges(caps, parasitics, phase, nets), _plate_charges(caps, parasitics, other, nets)
+    left, right = np.zeros((2, 3)), np.zeros((2, 3))
+    for row, node in enumerate(FLOATING):
+        fixed = parasitics.node.get(node, 0.0) * nets[node]
+        left[row] += fixed
+        right[row] += fixed
+        for (name, plate), charge in new.items():
+            if SWITCHING[name][phase][0 if plate == "top" else 1] == node:
+                left[row] += charge
+                right[row] += old[(name, plate)]
+    return left, right
+
+
+@dataclasses.dataclass
+class Model:
+    """x_even(n) = A x_even(n-1) + b0 vin(n) + b1 vin(n-1); VOUT = g1 x1 at the end of PH1."""
+
+    a: np.ndarray
+    b_now: np.ndarray
+    b_before: np.ndarray
+    odd: tuple
+    even: tuple
+    gains: tuple
+
+    @property
+    def poles(self):
+        return np.linalg.eigvals(self.a)
+
+    def coefficients(self):
+        """(b0, b1, b2, a1, a2) of H(z) = (b0 + b1 z^-1 + b2 z^-2) / (1 - a1 z^-1 + a2 z^-2)."""
+        a, c = self.a, np.array([self.gains[0], 0.0])
+        a1, a2 = np.trace(a), np.linalg.det(a)
+        # (I - A z^-1)^-1 = (I + (A - tr A I) z^-1) / (1 - a1 z^-1 + a2 z^-2)
+        adjugate = a - a1 * np.eye(2)
+        b0 = c @ self.b_now
+        b1 = c @ adjugate @ self.b_now + c @ self.b_before
+        b2 = c @ adjugate @ self.b_before
+        return b0, b1, b2, a1, a2
+
+    def response(self, frequency, fs):
+        b0, b1, b2, a1, a2 = self.coefficients()
+        z = np.exp(-2j * np.pi * np.asarray(frequency) / fs)
+        return (b0 + b1 * z + b2 * z * z) / (1 - a1 * z + a2 * z * z)
+
+
+def charge_model(caps, parasitics=None, gains=(1.0, 1.0)):
+    parasitics = parasitics or Parasitics()
+    odd = phase_matrices(caps, parasitics, gains, "odd")
+    even = phase_matrices(caps, parasitics, gains, "even")
+
+    def solve(left, right):
+        inverse = np.linalg.inv(left[:, :2])
+        return inverse @ right[:, :2], inverse @ right[:, 2], -inverse @ left[:, 2]
+
+    odd_state, odd_before, odd_now = solve(*odd)
+    even_state, even_before, even_now = solve(*even)
+    if np.any(odd_now) or np.any(even_before):
+        raise SizingError("VIN reaches the input nodes in the odd phase, which the single-rate model does not cover")
+    return Model(even_state @ odd_state, even_now, even_state @ odd_before, odd, even, tuple(gains))
+
+
+def output_noise(caps, parasitics=None, gains=(1.0, 1.0), temperature_c=27.0):
+    """RMS kT/C noise of the VOUT samples, all of it folded below fs/2.
+
+    A plate that leaves a driven net and joins an input node brings a sampled charge of variance kT C.
+    """
+    parasitics = parasitics or Parasitics()
+    model = charge_model(caps, parasitics, gains)
+    kt = BOLTZMANN * (temperature_c + 273.15)
+
+    def injected(phase):
+        other = "odd" if phase == "even" else "even"
+        variance = np.zeros(2)
+        for name, table in SWITCHING.items():
+            node = table[phase][0]
+            if node in FLOATING and table[other][0] not in FLOATING:
+                variance[FLOATING.index(node)] += kt * (caps[name] + parasitics.top.get(name, 0.0))
+        left = model.even[0] if phase == "even" else model.odd[0]
+        inverse = np.linalg.inv(left[:, :2])
+        return inverse @ np.diag(variance) @ inverse.T
+
+    even_state = np.linalg.inv(model.even[0][:, :2]) @ model.even[1][:, :2]
+    process = even_state @ injected("odd") @ even_state.T + injected("even")
+    covariance = linalg.solve_discrete_lyapunov(model.a, process)
+    return math.sqrt(model.gains[0] ** 2 * covariance[0, 0])
+
+
+def _residual(caps, parasitics, gains, coefficients):
+    b0, b1, b2, a1, a2 = charge_model(caps, parasitics, gains).coefficients()
+    return np.array([b0 / coefficients.hd - 1, b2 / coefficients.hd + 1, a1 - coefficients.a1d, a2 - coefficients.a2d])
+
+
+def _design(f1, f2, c3, free, parasitics, gains, coefficients):
+    """The capacitors for given F1, F2 and C3, with C1, C4, C5 and C6 solved so that hD, a1D and a2D hold."""
+
+    def caps_of(values):
+        c1, c4, c5, c6 = values
+        return {"c1": c1, "cs1": f1 - c1, "co1": f2, "c3": c3, "c4": c4, "cs2": f1 - c4, "co2": f2, "c5": c5, "c6": c6}
+
+    scale = np.array([f1, f1, f2, f2])
+    solution = optimize.least_squares(lambda unit: _residual(caps_of(unit * scale), parasitics, gains, coefficients),
+                                      free / scale, xtol=1e-15, ftol=1e-15, gtol=1e-15, method="lm")
+    caps = caps_of(solution.x * scale)
+    if np.max(np.abs(_residual(caps, parasitics, gains, coefficients))) > 1e-11:
+        raise SizingError("the charge equations could not be solved for these parasitics")
+    return caps
+
+
+@dataclasses.dataclass
+class Sizing:
+    target: Target
+    coefficients: Coefficients
+    unit: float
+    caps: dict
+    parasitics: Parasitics
+    gains: tuple
+    noise_vrms: float
+    budget_vrms: float
+    noise_temperature_c: float
+
+    @property
+    def total(self):
+        return sum(self.caps.values())
+
+    @property
+    def m(self):
+        return section_coefficients(self.caps)["A3"] / self.coefficients.a1d
+
+    def model(self):
+        return charge_model(self.caps, self.parasitics, self.gains)
+
+
+def size(target, unit, parasitics=None, gains=(1.0, 1.0)):
+    """Minimum total capacitance at the given unit, with the coefficients exact in the charge equations.
+
+    As in Raut's scheme, C1 + Cs1 = C4 + Cs2 = F1 and Co1 = Co2 = F2, C3 sets the free split of a1D between
+    the sections, and the two smallest capacitors, C1 and C6, sit at one unit.
+    """
+    parasitics = parasitics or Parasitics()
+    parasitics.check()
+    coefficients = bilinear_bandpass(target)
+    for gain in gains:
+        if not (isinstance(gain, (int, float)) and 0.5 < gain <= 1.0):
+            raise SizingError(f"a UGA gain of {gain!r} is outside 0.5 to 1")
+    if not (isinstance(unit, (int, float)) and unit > 0):
+        raise SizingError(f"the unit capacitance must be positive, not {unit!r}")
+
+    f1 = unit / coefficients.hd
+    ideal = closed_form(coefficients, f1, f1)
+    f2 = unit / ideal["c6"] * f1
+
+    def inner(f1, f2):
+        start = closed_form(coefficients, f1, f2)
+        free = np.array([start[name] for name in ("c1", "c4", "c5", "c6")])
+
+        def total(c3):
+            return sum(_design(f1, f2, c3, free, parasitics, gains, coefficients).values())
+
+        found = optimize.minimize_scalar(total, bracket=(0.9 * start["c3"], start["c3"], 1.1 * start["c3"]),
+                                         tol=1e-10)
+        return _design(f1, f2, found.x, free, parasitics, gains, coefficients)
+
+    # F1 and F2 scale C1 and C6 almost in proportion, so a few fixed-point steps put both at one unit
+    for _ in range(30):
+        caps = inner(f1, f2)
+        if max(abs(caps["c1"] / unit - 1), abs(caps["c6"] / unit - 1)) < 1e-12:
+            break
+        f1, f2 = f1 * unit / caps["c1"], f2 * unit / caps["c6"]
+    else:
+        raise SizingError("C1 and C6 did not settle at one unit")
+    if short := [name for name in CAPACITORS if caps[name] < unit * (1 - 1e-9)]:
+        raise SizingError(f"{', '.join(short)} fall below one unit with these parasitics")
+    return caps
+
+
+def solve(target, parasitics=None, gains=(1.0, 1.0), noise_vrms=1.2e-3, noise_temperature_c=105.0, unit=None):
+    """Size the filter. Without a unit, the smallest unit that meets the kT/C budget is found."""
+    parasitics = parasitics or Parasitics()
+    if not (isinstance(noise_vrms, (int, float)) and noise_vrms > 0):
+        raise SizingError("the noise budget must be a positive voltage")
+    coefficients = bilinear_bandpass(target)
+    if unit is None:
+        unit = 200e-15
+        for _ in range(8):
+            caps = size(target, unit, parasitics, gains)
+            noise = output_noise(caps, parasitics, gains, noise_temperature_c)
+            if abs(noise / noise_vrms - 1) < 1e-6:
+                break
+            unit *= (noise / noise_vrms) ** 2
+        else:
+            raise SizingError("the unit capacitance did not settle on the kT/C budget in 8 steps")
+    else:
+        caps = size(target, unit, parasitics, gains)
+        noise = output_noise(caps, parasitics, gains, noise_temperature_c)
+    return Sizing(target, coefficients, unit, caps, parasitics, tuple(gains), noise, noise_vrms, noise_temperature_c)
+
+
+# Realization in cap_cmim
+
+def mim_capacitance(width_um, length_um):
+    return (MIM_AREA * width_um * length_um + MIM_EDGE * 2 * (width_um + length_um)) * 1e-15
+
+
+def _square_for(capacitance):
+    """Side of a square MIM of this capacitance, on the grid."""
+    femto = capacitance * 1e15
+    side = (-4 * MIM_EDGE + math.sqrt(16 * MIM_EDGE ** 2 + 4 * MIM_AREA * femto)) / (2 * MIM_AREA)
+    return round(side / GRID_UM) * GRID_UM
+
+
+def realize(capacitance, unit):
+    """Whole units of a square unit cell, and one smaller square for the rest, as (width, length) pairs in um."""
+    side = _square_for(unit)
+    if side < 2.0:
+        raise SizingError(f"a unit of {unit * 1e15:.1f} fF is below the smallest MIM the rules allow")
+    cell = mim_capacitance(side, side)
+    count = int(capacitance / cell + 1e-9)
+    pieces = [(side, side)] * count
+    rest = capacitance - count * cell
+    if rest > 0.02 * cell:
+        rest_side = _square_for(rest)
+        if rest_side < 2.0:
+            pieces = pieces[:-1]
+            rest_side = _square_for(rest + cell)
+        pieces.append((rest_side, rest_side))
+    return pieces
+
+
+def write_netlist(sizing, cell, path, generator):
+    names = SECTIONS[cell]
+    ports = " ".join(f"{name}_top {name}_bottom" for name in names)
+    lines = [f"* Generated by {generator}; do not edit.", f".subckt {cell} {ports}"]
+    for name in names:
+        pieces = realize(sizing.caps[name], sizing.unit)
+        built = sum(mim_capacitance(*piece) for piece in pieces)
+        lines.append(f"* {name.upper()} solved {sizing.caps[name] * 1e15:.3f} fF, built {built * 1e15:.3f} fF")
+        for index, (width, length) in enumerate(pieces):
+            lines.append(f"x{name}_{index} {name}_top {name}_bottom cap_cmim w={width:.3f}u l={length:.3f}u")
+    lines += [f".ends {cell}", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def write_record(sizing, sources, path, generator):
+    model = sizing.model()
+    b0, b1, b2, a1, a2 = model.coefficients()
+    ratios = section_coefficients(sizing.caps, sizing.gains)
+    c = sizing.coefficients
+    lines = [f"# Capacitor sizing record", "", f"Generated by {generator}; do not edit.", "",
+             "## Request", "",
+             "| Quantity | Value |", "|---|---|",
+             f"| fs | {sizing.target.fs / 1e3:g} kHz |", f"| f0 | {sizing.target.f0 / 1e3:g} kHz |",
+             f"| Q | {sizing.target.q:g} |", f"| Midband gain | {sizing.target.gain:g} |",
+             f"| hD, a1D, a2D | {c.hd:.6f}, {c.a1d:.6f}, {c.a2d:.6f} |",
+             f"| UGA gains | {sizing.gains[0]:.5f}, {sizing.gains[1]:.5f} |",
+             f"| kT/C budget | {sizing.budget_vrms * 1e3:.3f} mV rms at {sizing.noise_temperature_c:g} C |", "",
+             "## Parasitics assumed", "",
+             "| Place | Part | fF | Source |", "|---|---|---|---|"]
+    lines += [f"| {where} | {part} | {value * 1e15:.2f} | {source} |" for where, part, value, source in sources]
+    lines += ["", "| Input node | PH1 fF | PH2 fF |", "|---|---|---|"]
+    lines += [f"| {node} | {sizing.parasitics.at_node(node, 'even') * 1e15:.2f} | "
+              f"{sizing.parasitics.at_node(node, 'odd') * 1e15:.2f} |" for node in FLOATING]
+    lines += ["", "## Capacitors", "", f"The unit is {sizing.unit * 1e15:.2f} fF and the total "
+              f"{sizing.total * 1e12:.2f} pF, with m = {sizing.m:.4f}.", "",
+              "| Capacitor | Solved fF | Units | Built fF |", "|---|---|---|---|"]
+    for name in CAPACITORS:
+        pieces = realize(sizing.caps[name], sizing.unit)
+        built = sum(mim_capacitance(*piece) for piece in pieces)
+        lines.append(f"| {name.upper()} | {sizing.caps[name] * 1e15:.3f} | {sizing.caps[name] / sizing.unit:.3f} | "
+                     f"{built * 1e15:.3f} |")
+    lines += ["", "## Result in the charge equations", "",
+              "| Coefficient | Value |", "|---|---|",
+              f"| b0 / hD | {b0 / c.hd:.12f} |", f"| b1 (no capacitor can cancel it) | {b1:.3e} |",
+              f"| b2 / hD | {b2 / c.hd:.12f} |", f"| a1 | {a1:.12f} |", f"| a2 | {a2:.12f} |",
+              f"| kT/C noise at VOUT | {sizing.noise_vrms * 1e3:.4f} mV rms |",
+              "", "Ratios without parasitics: " + ", ".join(f"{key} = {value:.5f}" for key, value in ratios.items()), ""]
+    Path(path).write_text("\n".join(lines))
+
+
+# Request file
+
+def read_request(path):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    try:
+        request = table["target"]
+        target = Target(request["fs_hz"], request["f0_hz"], request["q"], request.get("gain", 1.0))
+        noise = table["noise"]
+        gains = (table["gain"]["uga1"], table["gain"]["uga2"])
+        entries = table["parasitic"]
+    except KeyError as error:
+        raise SizingError(f"{path} lacks {error}") from None
+    parasitics, sources = Parasitics({"x1": 0.0, "x2": 0.0}, {}), []
+    for entry in entries:
+        where, value = entry.get("at"), entry.get("ff")
+        if not isinstance(value, (int, float)) or value < 0 or not entry.get("source"):
+            raise SizingError(f"{path}: the parasitic {entry!r} needs ff (zero or more) and a source")
+        if where in FLOATING:
+            parasitics.node[where] += value * 1e-15
+        elif where in CAPACITORS:
+            parasitics.top[where] = parasitics.top.get(where, 0.0) + value * 1e-15
+        else:
+            raise SizingError(f"{path}: a parasitic at {where!r} is at neither x1, x2 nor a capacitor's top plate")
+        sources.append((where, entry.get("part", ""), value * 1e-15, entry["source"]))
+    return target, parasitics, gains, noise["vrms"], noise["temperature_c"], sources
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m docub.solver", description=__doc__)
+    parser.add_argument("request", help="TOML with the target, noise budget, UGA gains and parasitics")
+    parser.add_argument("--netlists", required=True, help="folder for caps1.sp and caps2.sp")
+    parser.add_argument("--record", required=True, help="Markdown record of what was assumed")
+    args = parser.parse_args(argv)
+    generator = "python3 -m docub.solver " + " ".join(argv if argv is not None else sys.argv[1:])
+    try:
+        target, parasitics, gains, noise, temperature, sources = read_request(args.request)
+        sizing = solve(target, parasitics, gains, noise, temperature)
+    except SizingError as error:
+        print(f"solver: {error}", file=sys.stderr)
+        return 1
+    for cell in SECTIONS:
+        write_netlist(sizing, cell, Path(args.netlists) / f"{cell}.sp", generator)
+    write_record(sizing, sources, args.record, generator)
+    print(f"unit {sizing.unit * 1e15:.2f} fF, total {sizing.total * 1e12:.2f} pF, noise {sizing.noise_vrms * 1e3:.3f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,275 @@
+import math
+
+import numpy as np
+import pytest
+
+from docub import solver
+from docub.solver import Parasitics, SizingError, Target
+
+TARGET = Target(200e3, 10e3, 5.0, 1.0)
+KT_105 = solver.BOLTZMANN * (105 + 273.15)
+
+
+# Independent charge-level simulation, written phase by phase from the switching table
+
+def simulate(caps, parasitics, gains, vin, noise=None):
+    """VOUT at the end of each PH1. noise(n, phase) gives the sampled charges joining x1 and x2."""
+    c, g1, g2 = caps, *gains
+    ct = {name: parasitics.top.get(name, 0.0) for name in solver.CAPACITORS}
+    cx1, cx2 = parasitics.node.get("x1", 0.0), parasitics.node.get("x2", 0.0)
+    x1e = x2e = vin_e = 0.0
+    out = []
+    for n, v in enumerate(vin):
+        q1, q2 = noise(n, "odd") if noise else (0.0, 0.0)
+        # PH2: Co1 and C3 onto x1, Co2, C5 and C6 onto x2
+        charge1 = (c["c3"] + ct["c3"]) * g2 * x2e + cx1 * x1e + q1
+        x1o = charge1 / (c["co1"] + ct["co1"] + c["c3"] * (1 - g1) + ct["c3"] + cx1)
+        charge2 = -c["c5"] * g1 * x1e - c["c6"] * vin_e + cx2 * x2e + q2
+        x2o = charge2 / (c["co2"] + ct["co2"] + (c["c5"] + c["c6"]) * (1 - g2) + ct["c5"] + ct["c6"] + cx2)
+
+        q1, q2 = noise(n, "even") if noise else (0.0, 0.0)
+        # PH1: C1 and Cs1 onto x1, C4 and Cs2 onto x2
+        charge1 = c["c1"] * v + (c["cs1"] + ct["cs1"]) * g1 * x1o + cx1 * x1o + q1
+        x1e = charge1 / (c["c1"] + ct["c1"] + c["cs1"] + ct["cs1"] + cx1)
+        charge2 = c["c4"] * g1 * x1e + (c["cs2"] + ct["cs2"]) * g2 * x2o + cx2 * x2o + q2
+        x2e = charge2 / (c["c4"] + ct["c4"] + c["cs2"] + ct["cs2"] + cx2)
+        vin_e = v
+        out.append(g1 * x1e)
+    return np.array(out)
+
+
+def identify(caps, parasitics, gains):
+    """(b0, b1, b2, a1, a2) fitted to the simulated response to a seeded random input."""
+    rng = np.random.default_rng(7)
+    u = rng.standard_normal(400)
+    y = simulate(caps, parasitics, gains, u)
+    rows = [[y[n - 1], -y[n - 2], u[n], u[n - 1], u[n - 2]] for n in range(2, len(u))]
+    a1, a2, b0, b1, b2 = np.linalg.lstsq(np.array(rows), y[2:], rcond=None)[0]
+    return b0, b1, b2, a1, a2
+
+
+def pole_f0(a1, a2, fs=200e3):
+    radius = math.sqrt(a2)
+    theta = math.acos(a1 / (2 * radius))
+    sigma, omega = -math.log(radius) * fs, theta * fs
+    return math.hypot(sigma, omega) / (2 * math.pi)
+
+
+PARASITICS = Parasitics({"x1": 24e-15, "x2": 31e-15}, {"c3": 9e-15, "co1": 5e-15, "cs1": 5e-15, "c5": 5e-15,
+                                                        "co2": 5e-15, "c4": 4e-15, "cs2": 3e-15, "c1": 3e-15, "c6": 3e-15})
+GAINS = (0.9994, 0.9991)
+
+
+@pytest.fixture(scope="module")
+def solved():
+    return solver.solve(TARGET, PARASITICS, GAINS)
+
+
+# Coefficients and closed form
+
+def test_bilinear_coefficients():
+    c = solver.bilinear_bandpass(TARGET)
+    assert c.hd == pytest.approx(0.029975, abs=1e-6)
+    assert c.a1d == pytest.approx(1.845096, abs=1e-6)
+    assert c.a2d == pytest.approx(0.940049, abs=1e-6)
+
+
+def test_ideal_reproduces_closed_form():
+    sizing = solver.solve(TARGET)
+    ratios = solver.section_coefficients(sizing.caps)
+    assert solver.minimum_capacitance_m(sizing.coefficients) == pytest.approx(1.526, abs=5e-4)
+    assert sizing.m == pytest.approx(1.526, abs=5e-4)
+    assert ratios["A3"] == pytest.approx(2.815, abs=5e-4)
+    assert ratios["B1"] == pytest.approx(0.6554, abs=5e-5)
+    assert ratios["B2"] == pytest.approx(0.3339, abs=5e-5)
+    assert ratios["B3"] == pytest.approx(0.01065, abs=5e-6)
+    assert ratios["A1"] == pytest.approx(0.02998, abs=5e-6)
+    f1 = sizing.caps["c1"] + sizing.caps["cs1"]
+    expected = solver.closed_form(sizing.coefficients, f1, sizing.caps["co1"])
+    for name in solver.CAPACITORS:
+        assert sizing.caps[name] == pytest.approx(expected[name], rel=1e-7), name
+    assert min(sizing.caps.values()) == pytest.approx(sizing.unit, rel=1e-9)
+
+
+def test_minimum_is_minimum():
+    sizing = solver.solve(TARGET)
+    f1, f2 = sizing.caps["c1"] + sizing.caps["cs1"], sizing.caps["co1"]
+    m0 = solver.minimum_capacitance_m(sizing.coefficients)
+    for m in (m0 * 0.97, m0 * 1.03):
+        c = sizing.coefficients
+        others = {"c3": m * c.a1d * f2 / (1 - c.hd), "c5": c.a2d * f2 / (c.a1d * (m - 1)), "c6": c.hd * f2 / (c.a1d * (m - 1))}
+        assert 2 * f1 + 2 * f2 + sum(others.values()) > 2 * f1 + 2 * f2 + sum(sizing.caps[name] for name in others)
+
+
+# Exact coefficients with parasitics and finite gain
+
+def test_solved_design_holds_in_independent_simulation(solved):
+    b0, b1, b2, a1, a2 = identify(solved.caps, PARASITICS, GAINS)
+    c = solved.coefficients
+    assert b0 / c.hd == pytest.approx(1, abs=1e-9)
+    assert b2 / c.hd == pytest.approx(-1, abs=1e-9)
+    assert a1 == pytest.approx(c.a1d, abs=1e-9)
+    assert a2 == pytest.approx(c.a2d, abs=1e-9)
+    # b1 comes from the memory of x2 and no capacitor of this topology cancels it, so it is only bounded
+    assert 0 < -b1 < 5e-3 * c.hd
+    assert solver.charge_model(solved.caps, PARASITICS, GAINS).coefficients()[1] == pytest.approx(b1, rel=1e-6)
+
+
+def test_unsized_design_misses_in_independent_simulation(solved):
+    ideal = solver.solve(TARGET, unit=solved.unit).caps
+    b0, b1, b2, a1, a2 = identify(ideal, PARASITICS, GAINS)
+    assert abs(pole_f0(a1, a2) / 10e3 - 1) > 5e-3
+
+
+def test_every_capacitor_at_least_one_unit(solved):
+    assert min(solved.caps.values()) == pytest.approx(solved.unit, rel=1e-9)
+    assert solved.caps["c1"] == pytest.approx(solved.unit, rel=1e-9)
+    assert solved.caps["c6"] == pytest.approx(solved.unit, rel=1e-9)
+
+
+def _f0_shift(caps, parasitics, gains):
+    b0, b1, b2, a1, a2 = solver.charge_model(caps, parasitics, gains).coefficients()
+    target = solver.bilinear_bandpass(TARGET)
+    return pole_f0(a1, a2) / pole_f0(target.a1d, target.a2d) - 1
+
+
+@pytest.mark.parametrize("node", ["x1", "x2"])
+def test_doubled_parasitic_moves_correction_the_right_way(node):
+    unit = 150e-15
+    ideal = solver.solve(TARGET, unit=unit).caps
+    moves = []
+    for value in (15e-15, 30e-15):
+        parasitics = Parasitics({node: value})
+        error = _f0_shift(ideal, parasitics, (1.0, 1.0))
+        corrected = solver.solve(TARGET, parasitics, unit=unit).caps
+        correction = _f0_shift(corrected, Parasitics(), (1.0, 1.0))
+        # The sized capacitors, seen without parasitics, are off by about as much the other way
+        assert correction == pytest.approx(-error, rel=0.15)
+        moves.append(correction)
+    assert moves[1] / moves[0] == pytest.approx(2.0, rel=0.1)
+
+
+def test_parasitic_at_x2_dominates_as_budgeted():
+    unit = 200e-15
+    ideal = solver.solve(TARGET, unit=unit).caps
+    at_x2 = _f0_shift(ideal, Parasitics({"x2": 10e-15}), (1, 1))
+    at_x1 = _f0_shift(ideal, Parasitics({"x1": 10e-15}), (1, 1))
+    assert at_x2 == pytest.approx(0.019, rel=0.3)
+    assert abs(at_x1) < abs(at_x2) / 5
+
+
+def test_halved_gain_error_halves_correction():
+    unit = 150e-15
+    shifts = []
+    for error in (2e-3, 1e-3):
+        gains = (1 - error, 1 - error)
+        corrected = solver.solve(TARGET, gains=gains, unit=unit).caps
+        ideal = solver.solve(TARGET, unit=unit).caps
+        shifts.append(_f0_shift(corrected, Parasitics(), (1, 1)))
+        assert _f0_shift(corrected, Parasitics(), (1, 1)) == pytest.approx(-_f0_shift(ideal, Parasitics(), gains), rel=0.15)
+    assert shifts[0] / shifts[1] == pytest.approx(2.0, rel=0.1)
+
+
+# kT/C noise
+
+def test_noise_scales_with_unit():
+    small = solver.solve(TARGET, unit=100e-15)
+    large = solver.solve(TARGET, unit=400e-15)
+    assert small.noise_vrms / large.noise_vrms == pytest.approx(2.0, rel=1e-6)
+
+
+def test_unit_meets_noise_budget(solved):
+    assert solved.noise_vrms == pytest.approx(1.2e-3, rel=1e-5)
+    assert 80e-15 < solved.unit < 400e-15
+
+
+def test_noise_against_independent_monte_carlo():
+    sizing = solver.solve(TARGET, PARASITICS, GAINS, unit=150e-15)
+    caps, rng = sizing.caps, np.random.default_rng(11)
+    joining = {"odd": (("co1", "c3"), ("co2", "c5", "c6")), "even": (("c1", "cs1"), ("c4", "cs2"))}
+
+    def noise(n, phase):
+        return tuple(sum(rng.standard_normal() * math.sqrt(KT_105 * (caps[name] + PARASITICS.top.get(name, 0.0)))
+                         for name in names) for names in joining[phase])
+
+    out = simulate(caps, PARASITICS, GAINS, np.zeros(40000), noise)
+    measured = np.std(out[2000:])
+    predicted = solver.output_noise(caps, PARASITICS, GAINS, 105.0)
+    assert measured == pytest.approx(predicted, rel=0.05)
+
+
+# Inputs that must fail
+
+@pytest.mark.parametrize("target, words", [
+    (Target(200e3, 10e3, 0.4), "below 0.5"),
+    (Target(200e3, 100e3, 5.0), "fs/2"),
+    (Target(200e3, 120e3, 5.0), "fs/2"),
+    (Target(200e3, float("nan"), 5.0), "finite"),
+    (Target(-200e3, 10e3, 5.0), "positive"),
+])
+def test_non_physical_target_fails(target, words):
+    with pytest.raises(SizingError, match=words):
+        solver.solve(target)
+
+
+def test_negative_parasitic_fails():
+    with pytest.raises(SizingError, match="zero or more"):
+        solver.solve(TARGET, Parasitics({"x1": -1e-15, "x2": 0.0}))
+
+
+def test_unknown_place_fails():
+    with pytest.raises(SizingError, match="unknown"):
+        solver.solve(TARGET, Parasitics({"x3": 1e-15}))
+
+
+@pytest.mark.parametrize("gains", [(0.5, 1.0), (1.0, 1.2), (float("nan"), 1.0)])
+def test_non_physical_gain_fails(gains):
+    with pytest.raises(SizingError, match="gain"):
+        solver.solve(TARGET, gains=gains, unit=150e-15)
+
+
+def test_request_file_missing_section_fails(tmp_path):
+    path = tmp_path / "request.toml"
+    path.write_text('[target]\nfs_hz = 200e3\nf0_hz = 10e3\nq = 5\n')
+    with pytest.raises(SizingError, match="lacks"):
+        solver.read_request(path)
+
+
+def test_request_file_garbled_fails(tmp_path):
+    path = tmp_path / "request.toml"
+    path.write_text("[target\nfs_hz = \n")
+    with pytest.raises(SizingError):
+        solver.read_request(path)
+    with pytest.raises(SizingError):
+        solver.read_request(tmp_path / "absent.toml")
+
+
+# Netlist and record
+
+def test_realized_capacitors(solved):
+    for name, value in solved.caps.items():
+        pieces = solver.realize(value, solved.unit)
+        built = sum(solver.mim_capacitance(*piece) for piece in pieces)
+        assert built == pytest.approx(value, rel=2e-3, abs=0.5e-15), name
+    assert len(solver.realize(solved.caps["c1"], solved.unit)) == 1
+
+
+def test_main_writes_netlists_and_record(tmp_path):
+    status = solver.main(["tests/cases/sizing_request.toml", "--netlists", str(tmp_path), "--record", str(tmp_path / "record.md")])
+    assert status == 0
+    caps1 = (tmp_path / "caps1.sp").read_text()
+    assert caps1.startswith("* Generated by python3 -m docub.solver")
+    assert ".subckt caps1 c1_top c1_bottom cs1_top cs1_bottom co1_top co1_bottom c3_top c3_bottom" in caps1
+    assert "m=" not in caps1
+    caps2 = (tmp_path / "caps2.sp").read_text()
+    assert caps2.count("cap_cmim") > 20
+    record = (tmp_path / "record.md").read_text()
+    assert "wiring estimate" in record and "| x2 |" in record
+
+
+def test_main_fails_on_bad_request(tmp_path, capsys):
+    path = tmp_path / "request.toml"
+    path.write_text('[target]\nfs_hz = 200e3\nf0_hz = 150e3\nq = 5\n[noise]\nvrms = 1.2e-3\ntemperature_c = 105\n'
+                    '[gain]\nuga1 = 1\nuga2 = 1\n[[parasitic]]\nat = "x1"\nff = 1\nsource = "test"\n')
+    assert solver.main([str(path), "--netlists", str(tmp_path), "--record", str(tmp_path / "r.md")]) == 1
+    assert "fs/2" in capsys.readouterr().err
