@@ -273,3 +273,17 @@ def test_main_fails_on_bad_request(tmp_path, capsys):
                     '[gain]\nuga1 = 1\nuga2 = 1\n[[parasitic]]\nat = "x1"\nff = 1\nsource = "test"\n')
     assert solver.main([str(path), "--netlists", str(tmp_path), "--record", str(tmp_path / "r.md")]) == 1
     assert "fs/2" in capsys.readouterr().err
+
+
+def test_request_wiring_matches_wire_loads():
+    """The wiring that the request assumes is the wiring that the schematic simulations carry."""
+    import re
+    import tomllib
+    from pathlib import Path
+
+    loads = {}
+    for name, node, value in re.findall(r"(?m)^c(\w+) (\w+) vss ([\d.]+)f$", Path("spice/wires.sp").read_text()):
+        loads[node.removesuffix("_top")] = float(value)
+    request = tomllib.loads(Path("design/sizing.toml").read_text())
+    assumed = {entry["at"]: entry["ff"] for entry in request["parasitic"] if entry["part"] == "wiring"}
+    assert loads and assumed == loads

@@ -1,0 +1,70 @@
+UGA follower DC sweep in both chop states
+.param vdd=1.2
+.csparam vdd_level={vdd}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+xbias ib_uga1 ib_uga2 ib_vcm vcm_raw vdd vss bias
+
+* chop from two inverters
+vchop chop_set 0 {vdd}
+Xinv1n chop_b chop_set vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xinv1p chop_b chop_set vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xinv2n chop chop_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xinv2p chop chop_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* input from 1 kohm
+vin source 0 0.6
+rsource source inp 1k
+
+xdut inp out out chop chop_b ib_uga1 vdd vss uga
+
+* VOUT pin load
+Xload out vss cap_cmim w=36.5u l=36.5u
+
+.control
+set num_threads=1
+let top = vdd_level - 0.15
+let middle = vdd_level / 2
+
+* chop high, then chop low
+alter vchop dc=$&vdd_level
+alter vin dc=$&middle
+op
+dc vin 0.15 $&top 0.025
+alter vchop dc=0
+op
+dc vin 0.15 $&top 0.025
+
+* central slopes over 50 mV
+let offset_high = (op1.v(out) - op1.v(inp)) * 1000
+let offset_low = (op2.v(out) - op2.v(inp)) * 1000
+let in_level = dc1.v(inp)
+let out_high = dc1.v(out)
+let out_low = dc2.v(out)
+let points = length(out_low)
+let k = 1
+let gain_high_min = 10
+let gain_low_min = 10
+while k < points - 1
+  let step = in_level[k+1] - in_level[k-1]
+  let gain_high = (out_high[k+1] - out_high[k-1]) / step
+  let gain_low = (out_low[k+1] - out_low[k-1]) / step
+  let gain_mean = (gain_high + gain_low) / 2
+  if gain_high < gain_high_min
+    let gain_high_min = gain_high
+  end
+  if gain_low < gain_low_min
+    let gain_low_min = gain_low
+  end
+  echo gain = $&gain_mean
+  let k = k + 2
+end
+
+let residual = (offset_high + offset_low) / 2
+echo offset_mv = $&offset_high
+echo residual_offset_mv = $&residual
+echo gain_high_min = $&gain_high_min
+echo gain_low_min = $&gain_low_min
+.endc
+.end

@@ -1,0 +1,191 @@
+UGA and VCM buffer loop gain, Middlebrook injection at each output
+.param vdd=1.2
+.param middle={vdd/2}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+xbias ib_uga1 ib_uga2 ib_vcm vcm_raw vdd vss bias
+xbias_spare ib_uga3 ib_uga4 ib_spare vcm_spare vdd vss bias
+
+* chop high from two inverters
+vchop chop_set 0 {vdd}
+Xinv1n chop_b chop_set vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xinv1p chop_b chop_set vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xinv2n chop chop_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xinv2p chop chop_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* VCM from its own buffer, o1 seen by UGA2 and the input bias from a source
+xvcm vcm_spare vcm ib_spare vdd vss vcmbuf
+Xvcm_load vcm vss cap_cmim w=36.5u l=36.5u
+vmid mid 0 {middle}
+
+* UGA1 in PH1
+* x1 holds C1 and Cs1, o1 drives C4 with Cs2, C5 and the VOUT pin
+xa inp_a inn_a amp_a chop chop_b ib_uga1 vdd vss uga
+ra_bias mid inp_a 10meg
+Xa_c1 inp_a vss cap_cmim w=11.5u l=11.5u
+Xa_cs1 inp_a vss cap_cmim w=65.8u l=65.8u
+vay amp_a out_a 0
+vainj out_a net_a dc 0 ac 1
+iainj 0 net_a dc 0 ac 0
+vax net_a load_a 0
+xa_fb1 load_a inn_a vdd vss vdd vss tg
+xa_fb2 load_a inn_a vdd vss vdd vss tg
+xa_fb3 load_a inn_a vdd vss vdd vss tg
+xa_fb4 load_a inn_a vdd vss vdd vss tg
+xa_s41 load_a c4_bottom_a vdd vss vdd vss tg
+xa_s42 load_a c4_bottom_a vdd vss vdd vss tg
+Xa_c4 c4_top_a c4_bottom_a cap_cmim w=54.2u l=54.2u
+xa_s43 c4_top_a x2_a vdd vss vdd vss tg
+xa_s44 c4_top_a x2_a vdd vss vdd vss tg
+Xa_cs2 x2_a vss cap_cmim w=39.2u l=39.2u
+ra_x2 mid x2_a 10meg
+xa_s51 load_a c5_bottom_a vdd vss vdd vss tg
+xa_s52 load_a c5_bottom_a vdd vss vdd vss tg
+Xa_c5 c5_top_a c5_bottom_a cap_cmim w=64.8u l=64.8u
+xa_s53 c5_top_a vcm vdd vss vdd vss tg
+xa_s54 c5_top_a vcm vdd vss vdd vss tg
+Xa_vout load_a vss cap_cmim w=36.5u l=36.5u
+
+* UGA1 in PH2
+* o1 drives Cs1 and the bottom of C3, whose top returns to x1 beside Co1
+xb inp_b inn_b amp_b chop chop_b ib_uga2 vdd vss uga
+rb_bias mid inp_b 10meg
+vby amp_b out_b 0
+vbinj out_b net_b dc 0 ac 1
+ibinj 0 net_b dc 0 ac 0
+vbx net_b load_b 0
+xb_fb1 load_b inn_b vdd vss vdd vss tg
+xb_fb2 load_b inn_b vdd vss vdd vss tg
+xb_fb3 load_b inn_b vdd vss vdd vss tg
+xb_fb4 load_b inn_b vdd vss vdd vss tg
+xb_s11 load_b cs1_top_b vdd vss vdd vss tg
+xb_s12 load_b cs1_top_b vdd vss vdd vss tg
+Xb_cs1 cs1_top_b vss cap_cmim w=65.8u l=65.8u
+xb_s31 load_b c3_bottom_b vdd vss vdd vss tg
+xb_s32 load_b c3_bottom_b vdd vss vdd vss tg
+xb_s33 load_b c3_bottom_b vdd vss vdd vss tg
+xb_s34 load_b c3_bottom_b vdd vss vdd vss tg
+Xb_c3 c3_top_b c3_bottom_b cap_cmim w=112u l=112u
+xb_s35 c3_top_b inp_b vdd vss vdd vss tg
+xb_s36 c3_top_b inp_b vdd vss vdd vss tg
+xb_s37 c3_top_b inp_b vdd vss vdd vss tg
+xb_s38 c3_top_b inp_b vdd vss vdd vss tg
+xb_so1 co1_top_b inp_b vdd vss vdd vss tg
+xb_so2 co1_top_b inp_b vdd vss vdd vss tg
+Xb_co1 co1_top_b vss cap_cmim w=65.8u l=65.8u
+
+* UGA2 in PH1
+* o2 charges the top of C3 through the C3 switch, x2 holds C4 and Cs2
+xc inp_c inn_c amp_c chop chop_b ib_uga3 vdd vss uga
+rc_bias mid inp_c 10meg
+xc_s41 inp_c c4_top_c vdd vss vdd vss tg
+xc_s42 inp_c c4_top_c vdd vss vdd vss tg
+Xc_c4 c4_top_c mid cap_cmim w=54.2u l=54.2u
+xc_s21 inp_c cs2_top_c vdd vss vdd vss tg
+xc_s22 inp_c cs2_top_c vdd vss vdd vss tg
+Xc_cs2 cs2_top_c vss cap_cmim w=39.2u l=39.2u
+vcy amp_c out_c 0
+vcinj out_c net_c dc 0 ac 1
+icinj 0 net_c dc 0 ac 0
+vcx net_c load_c 0
+xc_fb1 load_c inn_c vdd vss vdd vss tg
+xc_fb2 load_c inn_c vdd vss vdd vss tg
+xc_fb3 load_c inn_c vdd vss vdd vss tg
+xc_fb4 load_c inn_c vdd vss vdd vss tg
+xc_s31 load_c c3_top_c vdd vss vdd vss tg
+xc_s32 load_c c3_top_c vdd vss vdd vss tg
+xc_s33 load_c c3_top_c vdd vss vdd vss tg
+xc_s34 load_c c3_top_c vdd vss vdd vss tg
+Xc_c3 c3_top_c c3_bottom_c cap_cmim w=112u l=112u
+xc_s35 c3_bottom_c vcm vdd vss vdd vss tg
+xc_s36 c3_bottom_c vcm vdd vss vdd vss tg
+xc_s37 c3_bottom_c vcm vdd vss vdd vss tg
+xc_s38 c3_bottom_c vcm vdd vss vdd vss tg
+
+* UGA2 in PH2
+* o2 drives Cs2 and the bottoms of C5 and C6, whose tops return to x2 beside Co2
+xd inp_d inn_d amp_d chop chop_b ib_uga4 vdd vss uga
+rd_bias mid inp_d 10meg
+vdy amp_d out_d 0
+vdinj out_d net_d dc 0 ac 1
+idinj 0 net_d dc 0 ac 0
+vdx net_d load_d 0
+xd_fb1 load_d inn_d vdd vss vdd vss tg
+xd_fb2 load_d inn_d vdd vss vdd vss tg
+xd_fb3 load_d inn_d vdd vss vdd vss tg
+xd_fb4 load_d inn_d vdd vss vdd vss tg
+xd_s21 load_d cs2_top_d vdd vss vdd vss tg
+xd_s22 load_d cs2_top_d vdd vss vdd vss tg
+Xd_cs2 cs2_top_d vss cap_cmim w=39.2u l=39.2u
+xd_s51 load_d c5_bottom_d vdd vss vdd vss tg
+xd_s52 load_d c5_bottom_d vdd vss vdd vss tg
+Xd_c5 c5_top_d c5_bottom_d cap_cmim w=64.8u l=64.8u
+xd_s53 c5_top_d inp_d vdd vss vdd vss tg
+xd_s54 c5_top_d inp_d vdd vss vdd vss tg
+xd_s61 load_d c6_bottom_d vdd vss vdd vss tg
+Xd_c6 c6_top_d c6_bottom_d cap_cmim w=11.5u l=11.5u
+xd_s62 c6_top_d inp_d vdd vss vdd vss tg
+xd_so1 co2_top_d inp_d vdd vss vdd vss tg
+xd_so2 co2_top_d inp_d vdd vss vdd vss tg
+Xd_co2 co2_top_d vss cap_cmim w=65.8u l=65.8u
+
+* VCM buffer in PH1
+* about 38 pF switched onto VCM, every plate's far side at a low-impedance node
+xe vcm_raw vcm_e amp_e ib_vcm vdd vss vcmamp
+vey amp_e out_e 0
+veinj out_e net_e dc 0 ac 1
+ieinj 0 net_e dc 0 ac 0
+vex net_e vcm_e 0
+xe_s31 vcm_e c3_e vdd vss vdd vss tg
+xe_s32 vcm_e c3_e vdd vss vdd vss tg
+xe_s33 vcm_e c3_e vdd vss vdd vss tg
+xe_s34 vcm_e c3_e vdd vss vdd vss tg
+Xe_c3 mid c3_e cap_cmim w=112u l=112u
+xe_s51 vcm_e c5_e vdd vss vdd vss tg
+xe_s52 vcm_e c5_e vdd vss vdd vss tg
+Xe_c5 c5_e mid cap_cmim w=64.8u l=64.8u
+xe_so11 vcm_e co1_e vdd vss vdd vss tg
+xe_so12 vcm_e co1_e vdd vss vdd vss tg
+Xe_co1 co1_e vss cap_cmim w=65.8u l=65.8u
+xe_so21 vcm_e co2_e vdd vss vdd vss tg
+xe_so22 vcm_e co2_e vdd vss vdd vss tg
+Xe_co2 co2_e vss cap_cmim w=65.8u l=65.8u
+
+.control
+set num_threads=1
+ac dec 20 10 10meg
+let tv_a = -v(out_a)/v(net_a)
+let tv_b = -v(out_b)/v(net_b)
+let tv_c = -v(out_c)/v(net_c)
+let tv_d = -v(out_d)/v(net_d)
+let tv_e = -v(out_e)/v(net_e)
+
+* current injection
+alter vainj ac=0
+alter vbinj ac=0
+alter vcinj ac=0
+alter vdinj ac=0
+alter veinj ac=0
+alter iainj ac=1
+alter ibinj ac=1
+alter icinj ac=1
+alter idinj ac=1
+alter ieinj ac=1
+ac dec 20 10 10meg
+
+* Middlebrook's combination, one loop at a time
+foreach loop a b c d e
+  let tv = ac1.tv_{$loop}
+  let ti = -i(v{$loop}y)/i(v{$loop}x)
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let t_db = db(t)
+  let t_phase = 180 + cph(t)*180/pi
+  meas ac crossing when t_db=0 fall=1
+  meas ac margin find t_phase at=crossing
+  let unity = crossing/1e6
+  echo phase_margin_deg = $&margin
+  echo unity_gain_mhz = $&unity
+end
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit was designed, by reviewers who saw only the specification and the plan.
+They worked concrete cases by hand through the plan's charge equations and budgets. A second reading of the plan
+added the last three cases. Each case that held is kept here with the fix we made and the test or run that
+covers it. Where that test belongs to a part that is not built yet, the table names the part, and the part
+stands on the pending list in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - C3 of about 19 pF charged through two 20 kohm switches ends 5% short in a 2.3 us phase at slow_cold,
+       which reads as f0 = 12.3 kHz and Q = 3.4.
+     - Blocks f0, Q, carrier gain and test gain.
+     - One settling budget for each capacitor path. C3's path uses four tg units in parallel (about 4 kohm at
+       the weakest level), Cs1, Co1, C4, Co2 and C5 two units, the one-unit capacitors one.
+     - The ring and carrier benches at slow_cold, and uga_settle, which judges the step on the load
+       capacitor's plate rather than the UGA pin.
+   * - 2
+     - In PH2, C3 keeps -C3 Vos1, so the offset reaches VOUT about 50 times from each UGA. At 0.6 mV sigma,
+       3 sigma puts o1 at 0.968 V and o2 at 0.118 V with the carrier at 1.08 V.
+     - Blocks the carrier on mismatched parts.
+     - Both UGAs are chopper-stabilised at fs/2, so their offsets reach the loop where its gain is 40 times
+       lower.
+     - The uga_offset row from uga_dc (200 samples at four conditions). The fixed-seed mismatch run of the
+       whole filter with the carrier at slow_cold is pending.
+   * - 3
+     - Input pairs sized for a 0.5 mV offset put 50 to 140 fF of level-dependent capacitance on x1 and x2,
+       which moves f0 by about 7% across the swing at slow_cold.
+     - Blocks f0 and the carrier gain.
+     - With the chopper, offset no longer sets pair area. The pairs are small, so the pair that turns off
+       changes the input capacitance by at most 10 fF.
+     - uga_cin prints the input capacitance against level and its spread. The large-step ring that crosses
+       both turn-off points is pending.
+   * - 4
+     - A 1 mV difference between the pair offsets over an 80 to 380 mV takeover moves the local gain by 0.3
+       to 1.4%, which is an f0 of 8.0 to 12.1 kHz on one die and fails the gain row in 43 to 73% of samples.
+     - Blocks f0, Q and the UGA gain row on silicon.
+     - The chopper alternates the step's sign every period, so its effect on the poles cancels to first order.
+     - uga_dc judges the mean of the two chop states at every level, with 200 samples at four conditions, and
+       prints each state's worst gain.
+   * - 5
+     - A 100 to 200 pF decoupled VCM buffer leaves 0.35 to 0.72 mV per pC at the PH1 edge, which lowers Q to
+       4.39 and 3.83.
+     - Blocks Q.
+     - A class-AB VCM buffer of its own with little decoupling, settling the 40 pF switched load with a time
+       constant of 0.25 us or less.
+     - The carrier bench records VCM before every PH1 edge (vcm_error_mv), and uga_loop holds the buffer's
+       loop.
+   * - 6
+     - A third UGA as VCM buffer fights the 150 kohm divider in test mode and reads 0.88 of its gain. It has
+       no in-filter gain to compare with.
+     - Blocks the test gain row.
+     - The VCM buffer is its own cell. TSEL = 11 puts VCM on TESTOUT for observation only.
+     - The testmode bench compares UGA1 and UGA2 with their in-filter gains and checks TESTOUT against VCM at
+       TSEL = 11 (observe_error_mv).
+   * - 7
+     - With TSEL = 01 at slow_cold, a 20 kohm force gate and TESTOUT's 10 pF add a pole at 0.8 MHz, and the
+       phase margin falls to 16 to 28 degrees.
+     - Blocks the stability row.
+     - The force gate is sized near 2 kohm at its weakest level, with local feedback in test mode.
+     - The test-mode loop in uga_loop, at every corner.
+   * - 8
+     - A UGA1 reading that just meets the 0.2% test gain row mispredicts f0 by 4.8% and Q by 9.5%, and
+       parasitic spread does not show in DC readings.
+     - Weakens the prediction procedure.
+     - Chopping keeps the gains stable, gains are taken as local slopes, and the procedure states an
+       uncertainty of about 2% in f0.
+     - The comparison of the prediction with the ring fit at every corner comes with the prediction
+       procedure, which is pending.
+   * - 9
+     - About 17 whole-filter transients and 800 DC runs take 15 to 30 minutes on 8 cores, and the first
+       plan counted neither the model's ring nor the fault reruns.
+     - Puts the 30 minute aim at risk.
+     - Transients stay at 1.5 ms or less and start from an operating point.
+     - The README's table gives the CPU time of every bench and of the whole CI run.
+   * - 10
+     - 10 fF more at x2 moves f0 by about +1.9%, at x1 by about -0.04%. Only cda1 was to be drawn, so the
+       largest term of the f0 budget would stay an estimate in both the solver and the simulation.
+     - Leaves the f0 budget unchecked.
+     - The drawn and extracted core is cda2, with its TESTIN gate inside the section next to x2, and the
+       capacitors are solved again from its extraction.
+     - test_parasitic_at_x2_dominates_as_budgeted in the solver's tests shows the asymmetry. The drawn core
+       is pending.
+   * - 11
+     - The rows are judged in a configuration of kind models, on the schematic, so 40 fF on Co1's switched
+       plate that the re-solve misses would move f0 by 3% while every row passes.
+     - Leaves the extracted-core rows unjudged.
+     - A configuration of kind analog for the drawn core, with DRC, LVS and the UGA rows on its extracted
+       netlist, and that netlist in the ring and carrier benches.
+     - Pending with the drawn core.
+   * - 12
+     - A bias that stays at its zero-current state reads a start-up time of a few microseconds, because the
+       final current it settles to is the leakage itself.
+     - Lets a chip that never starts pass.
+     - bias_start takes its reference current from a separately solved running state at the same corner, and
+       reads the whole run as its start-up time unless the current after each ramp is within 10% of it.
+     - bias_start at every corner, and the planted fault that disconnects the start-up.

@@ -1,0 +1,236 @@
+"""Figures of the sampled filter output and of the amplifier waveforms."""
+
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+class RingFit(NamedTuple):
+    f0: float
+    q: float
+    radius: float
+    angle: float
+    residual: float
+
+
+def _samples(values, name, minimum):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise MeasurementError(f"{name} has {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds a non-finite value")
+    return array
+
+
+def _positive(value, name):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{name} must be positive, got {value}")
+    return value
+
+
+def _alternating(count):
+    return np.where(np.arange(count) % 2 == 0, 1.0, -1.0)
+
+
+# Damped ringing
+
+def _ring_basis(radius, angle, count):
+    n = np.arange(count)
+    decay = radius ** n
+    return np.column_stack([
+        np.ones(count), _alternating(count),
+        decay * np.cos(angle * n), decay * np.sin(angle * n)])
+
+
+def _ring_start(samples):
+    # Differencing two samples apart removes the offset and the fs/2 term, which leaves
+    # a pure damped sinusoid for a second-order linear prediction.
+    w = samples[2:] - samples[:-2]
+    predictors = np.column_stack([w[1:-1], w[:-2]])
+    (p1, p2), *_ = np.linalg.lstsq(predictors, w[2:], rcond=None)
+    radius = np.sqrt(-p2) if p2 < 0 else 0.9
+    cosine = np.clip(p1 / (2 * radius), -0.99, 0.99)
+    return min(radius, 0.999), np.arccos(cosine)
+
+
+def ring_fit(samples, fs, max_residual=0.05):
+    y = _samples(samples, "ring samples", 12)
+    fs = _positive(fs, "fs")
+
+    def residual(params):
+        basis = _ring_basis(*params, y.size)
+        coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        return basis @ coefficients - y
+
+    start = _ring_start(y)
+    fit = least_squares(residual, start, bounds=([1e-3, 1e-3], [1.5, np.pi - 1e-3]),
+                        x_scale=[0.01, 0.01], xtol=1e-14, ftol=1e-14, gtol=1e-14,
+                        max_nfev=2000)
+    radius, angle = fit.x
+
+    # Fit quality against the size of the ringing
+    basis = _ring_basis(radius, angle, y.size)
+    coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    ringing = basis[:, 2:] @ coefficients[2:]
+    scale = np.sqrt(np.mean(ringing ** 2))
+    if scale == 0:
+        raise MeasurementError("no ringing in the samples")
+    relative = np.sqrt(np.mean(fit.fun ** 2)) / scale
+    if relative > max_residual:
+        raise MeasurementError(
+            f"ringing fit residual {relative:.3g} of the ringing exceeds {max_residual}")
+    if radius >= 1:
+        raise MeasurementError(f"ringing does not decay (pole radius {radius:.6f})")
+
+    sigma = -np.log(radius) * fs
+    omega_damped = angle * fs
+    omega_0 = np.hypot(omega_damped, sigma)
+    return RingFit(float(omega_0 / (2 * np.pi)), float(omega_0 / (2 * sigma)),
+                   float(radius), float(angle), float(relative))
+
+
+# Carrier and harmonics
+
+def _whole_periods(y, fs, f_carrier):
+    per_sample = f_carrier / fs
+    for count in range(y.size, 0, -1):
+        periods = count * per_sample
+        if periods >= 1 and abs(periods - round(periods)) < 1e-9:
+            return y[-count:]
+    raise MeasurementError(
+        f"{y.size} samples hold no whole number of {f_carrier:g} Hz periods at {fs:g} Hz")
+
+
+def _harmonic_fit(samples, fs, f_carrier, harmonics):
+    y = _samples(samples, "output samples", 4)
+    fs = _positive(fs, "fs")
+    f_carrier = _positive(f_carrier, "carrier frequency")
+    for k in harmonics:
+        if not 0 < k * f_carrier < fs / 2:
+            raise MeasurementError(
+                f"harmonic {k} at {k * f_carrier:g} Hz is not below fs/2 = {fs / 2:g} Hz")
+    y = _whole_periods(y, fs, f_carrier)
+
+    n = np.arange(y.size)
+    columns = [np.ones(y.size), _alternating(y.size)]
+    for k in harmonics:
+        phase = 2 * np.pi * k * f_carrier / fs * n
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    if y.size < basis.shape[1]:
+        raise MeasurementError(f"{y.size} samples for {basis.shape[1]} fitted terms")
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError("harmonic fit is singular")
+    return np.hypot(coefficients[2::2], coefficients[3::2])
+
+
+def carrier_gain(samples, fs, f_carrier, source_amplitude):
+    source_amplitude = _positive(source_amplitude, "source amplitude")
+    (amplitude,) = _harmonic_fit(samples, fs, f_carrier, [1])
+    return float(amplitude / source_amplitude)
+
+
+def thd_dbc(samples, fs, f_carrier, highest=9):
+    amplitudes = _harmonic_fit(samples, fs, f_carrier, range(1, highest + 1))
+    if amplitudes[0] <= 1e-6 * np.max(np.abs(samples)):
+        raise MeasurementError("no carrier in the samples")
+    distortion = np.sqrt(np.sum(amplitudes[1:] ** 2))
+    if distortion == 0:
+        raise MeasurementError("harmonics are exactly zero, THD is undefined")
+    return float(20 * np.log10(distortion / amplitudes[0]))
+
+
+# Step settling
+
+def _crossings(time, signal, level):
+    above = signal >= level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def _settled_value(time, output, start, stop):
+    tail = (time >= stop - 0.05 * (stop - start)) & (time <= stop)
+    if not np.any(tail):
+        raise MeasurementError(f"no output samples in the last 5% of {start:g} to {stop:g} s")
+    return float(np.mean(output[tail]))
+
+
+def settling_time(t, input, output, tol=1e-3):
+    time = _samples(t, "time", 4)
+    input = _samples(input, "input", 4)
+    output = _samples(output, "output", 4)
+    if not time.size == input.size == output.size:
+        raise MeasurementError("time, input and output differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    tol = _positive(tol, "tolerance")
+
+    swing = np.max(input) - np.min(input)
+    if swing <= 0:
+        raise MeasurementError("input has no step")
+    edges = _crossings(time, input, np.min(input) + swing / 2)
+    if edges.size == 0:
+        raise MeasurementError("input has no step")
+    bounds = np.concatenate([[time[0]], edges, [time[-1]]])
+
+    results = []
+    before = _settled_value(time, output, bounds[0], bounds[1])
+    for i, edge in enumerate(edges):
+        stop = bounds[i + 2]
+        final = _settled_value(time, output, edge, stop)
+        step = final - before
+        if abs(step) < 1e-3 * swing:
+            raise MeasurementError(f"output does not follow the input step at {edge:g} s")
+
+        inside = (time >= edge) & (time <= stop)
+        window, error = time[inside], np.abs(output[inside] - final) - tol * abs(step)
+        if error[-1] > 0:
+            raise MeasurementError(f"output not settled by the end of the step at {edge:g} s")
+        outside = np.nonzero(error > 0)[0]
+        if outside.size == 0:
+            results.append(0.0)
+        else:
+            j = outside[-1]
+            entry = window[j] + error[j] / (error[j] - error[j + 1]) * (window[j + 1] - window[j])
+            results.append(max(entry - edge, 0.0))
+        before = final
+    return np.array(results)
+
+
+# Gain by regression
+
+def regression_gain(x, y, chop=None):
+    x = _samples(x, "x", 3)
+    y = _samples(y, "y", 3)
+    if x.size != y.size:
+        raise MeasurementError(f"x has {x.size} values and y has {y.size}")
+    columns = [x, np.ones(x.size)]
+    if chop is not None:
+        chop = np.asarray(chop)
+        if chop.shape != x.shape:
+            raise MeasurementError("chop states differ in length from x")
+        states = np.unique(chop)
+        if states.size != 2:
+            raise MeasurementError(f"chop must take exactly two states, found {states.size}")
+        columns.append(np.where(chop == states[1], 1.0, -1.0))
+    basis = np.column_stack(columns)
+    if x.size <= basis.shape[1]:
+        raise MeasurementError(f"{x.size} points for {basis.shape[1]} fitted terms")
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError("x does not vary independently of the other terms")
+    return float(coefficients[0])

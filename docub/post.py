@@ -1,0 +1,244 @@
+"""Figures of the filter benches, read from the waveform files in $SIGNOFF_DIR."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from docub import measure, waves
+
+SAMPLE_RATE = 200e3
+CARRIER = 10e3
+PHASE_OFFSET = 2.5e-6
+CHOP_PERIOD = 10e-6
+LAST_WINDOW = 1.0e-3
+FILTER_SKIP = 0.1e-3
+OBSERVE_WINDOW = 10e-6
+LEVEL_TOLERANCE = 5e-3
+TSEL_GLITCH = 1e-6
+THD_SOURCE_AMPLITUDE = 0.4
+
+# Samples right after the step may hold a partly sampled input, so the fit starts two
+# periods later, where the recursion has only the constant input left.
+RING_SKIP = 2
+
+
+class PostError(ValueError):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise PostError(f"SIGNOFF_DIR {folder} is not a folder")
+    return Path(folder)
+
+
+def load(name, *columns):
+    data = waves.read(run_folder() / f"{name}.txt")
+    data.require("time", *columns)
+    return data
+
+
+def clock_edges(data):
+    edges = waves.falling_edges(data.time, data["v(ph1)"])
+    if edges.size < 3:
+        raise PostError(f"only {edges.size} PH1 falling edges")
+    period = np.median(np.diff(edges))
+    if abs(period * SAMPLE_RATE - 1) > 0.01:
+        raise PostError(f"PH1 period is {period * 1e6:.4g} us, not {1e6 / SAMPLE_RATE:g} us")
+    return edges
+
+
+def last_window(data, edges):
+    stop = data.time[-1]
+    start = stop - LAST_WINDOW
+    if start < data.time[0]:
+        raise PostError(f"run is shorter than the {LAST_WINDOW * 1e3:g} ms window")
+    return start, edges[edges - waves.SAMPLE_LEAD >= start]
+
+
+def time_average(time, signal, start, stop):
+    inner = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inner], [stop]])
+    v = np.interp(t, time, signal)
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+# Benches
+
+def ring():
+    data = load("ring", "v(ph1)", "v(vin)", "v(vout)")
+    time, vin = data.time, data["v(vin)"]
+    edges = clock_edges(data)
+
+    change = np.abs(vin - vin[0])
+    if np.max(change) < 1e-3:
+        raise PostError("v(vin) has no step")
+    step = time[np.argmax(change > np.max(change) / 2)]
+
+    after = edges[edges - waves.SAMPLE_LEAD > step][RING_SKIP:]
+    samples = waves.sample_before(time, data["v(vout)"], after)
+    fit = measure.ring_fit(samples, SAMPLE_RATE)
+    return [("f0_khz", fit.f0 / 1e3), ("q", fit.q), ("ring_samples", samples.size)]
+
+
+def carrier():
+    data = load("carrier", "v(ph1)", "v(src)", "v(vout)", "v(vcm)", "v(o2)")
+    time = data.time
+    start, edges = last_window(data, clock_edges(data))
+
+    source = waves.sample_before(time, data["v(src)"], edges)
+    output = waves.sample_before(time, data["v(vout)"], edges)
+    amplitude = measure.carrier_gain(source, SAMPLE_RATE, CARRIER, 1.0)
+    gain = measure.carrier_gain(output, SAMPLE_RATE, CARRIER, amplitude)
+
+    vcm = waves.sample_before(time, data["v(vcm)"], edges)
+    window = data.window(start)
+    return [
+        ("gain", gain),
+        ("vcm_error_mv", 1e3 * np.max(np.abs(vcm - np.mean(vcm)))),
+        ("vout_min", np.min(data["v(vout)"][window])),
+        ("vout_max", np.max(data["v(vout)"][window])),
+        ("o2_min", np.min(data["v(o2)"][window])),
+        ("o2_max", np.max(data["v(o2)"][window])),
+    ]
+
+
+def thd():
+    data = load("thd", "v(ph1)", "v(vout)")
+    time = data.time
+    _, edges = last_window(data, clock_edges(data))
+    output = waves.sample_before(time, data["v(vout)"], edges)
+
+    # The 0.8 Vpp source of the THD row, unless the bench writes it
+    amplitude = THD_SOURCE_AMPLITUDE
+    if "v(src)" in data:
+        source = waves.sample_before(time, data["v(src)"], edges)
+        amplitude = measure.carrier_gain(source, SAMPLE_RATE, CARRIER, 1.0)
+    return [
+        ("thd_dbc", measure.thd_dbc(output, SAMPLE_RATE, CARRIER)),
+        ("gain", measure.carrier_gain(output, SAMPLE_RATE, CARRIER, amplitude)),
+    ]
+
+
+def tsel_segments(data):
+    threshold = waves.clock_high(data["v(ph1)"]) / 2
+    code = (data["v(tsel1)"] > threshold) * 2 + (data["v(tsel0)"] > threshold)
+    cuts = np.nonzero(np.diff(code))[0] + 1
+    segments = {}
+    for run in np.split(np.arange(code.size), cuts):
+        value = int(code[run[0]])
+
+        # Both pins of a change may cross the threshold a few samples apart.
+        if data.time[run[-1]] - data.time[run[0]] < TSEL_GLITCH:
+            continue
+        if value in segments:
+            raise PostError(f"TSEL = {value:02b} appears in more than one segment")
+        segments[value] = (data.time[run[0]], data.time[run[-1]])
+    missing = [f"{value:02b}" for value in range(4) if value not in segments]
+    if missing:
+        raise PostError(f"no segment with TSEL = {' '.join(missing)}")
+    return segments
+
+
+def filter_gains(data, edges, start, stop):
+    time = data.time
+    index = np.nonzero((edges - waves.SAMPLE_LEAD >= start + FILTER_SKIP)
+                       & (edges + PHASE_OFFSET <= stop))[0]
+    if index.size < 4:
+        raise PostError(f"only {index.size} clock periods in the running segment")
+    ph1, ph2 = edges[index], edges[index] + PHASE_OFFSET
+
+    # The chopper flips at each PH2 end, so both samples of one period share a state.
+    chop = np.concatenate([index % 2, index % 2])
+    gains = []
+    for x, o in (("v(x1)", "v(o1)"), ("v(x2)", "v(o2)")):
+        inputs = np.concatenate([waves.sample_before(time, data[x], ph1),
+                                 waves.sample_before(time, data[x], ph2)])
+        outputs = np.concatenate([waves.sample_before(time, data[o], ph1),
+                                  waves.sample_before(time, data[o], ph2)])
+        gains.append(measure.regression_gain(inputs, outputs, chop))
+    return gains
+
+
+def levels(data, start, stop):
+    time, testin = data.time, data["v(testin)"]
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    plateaus, first = [], inside[0]
+    for i in inside[1:]:
+        if abs(testin[i] - testin[first]) > LEVEL_TOLERANCE:
+            plateaus.append((first, i - 1))
+            first = i
+    plateaus.append((first, inside[-1]))
+
+    average = 2 * CHOP_PERIOD
+    inputs, outputs = [], []
+    for first, last in plateaus:
+        if time[last] - time[first] < average:
+            continue
+        end = time[last]
+        inputs.append(time_average(time, testin, end - average, end))
+        outputs.append(time_average(time, data["v(testout)"], end - average, end))
+    if len(inputs) < 3:
+        raise PostError(f"{len(inputs)} TESTIN levels of at least {average * 1e6:g} us, 3 needed")
+    return np.array(inputs), np.array(outputs)
+
+
+def testmode():
+    data = load("testmode", "v(ph1)", "v(tsel0)", "v(tsel1)", "v(testin)", "v(testout)",
+                "v(x1)", "v(x2)", "v(o2)", "v(vcm)")
+    data.alias("v(o1)", "v(vout)")
+    segments = tsel_segments(data)
+    filter_gain = filter_gains(data, clock_edges(data), *segments[0b00])
+
+    figures = []
+    for uga, code, in_filter in ((1, 0b01, filter_gain[0]), (2, 0b10, filter_gain[1])):
+        test_gain = measure.regression_gain(*levels(data, *segments[code]))
+        figures += [
+            (f"uga{uga}_filter_gain", in_filter),
+            (f"uga{uga}_test_gain", test_gain),
+            ("gain_error_pct", 100 * abs(test_gain / in_filter - 1)),
+        ]
+
+    start, stop = segments[0b11]
+    window = data.window(stop - OBSERVE_WINDOW, stop)
+    error = data["v(testout)"][window] - data["v(vcm)"][window]
+    figures.append(("observe_error_mv", 1e3 * np.max(np.abs(error))))
+    return figures
+
+
+def settle():
+    data = load("settle", "v(in)", "v(load)")
+    times = measure.settling_time(data.time, data["v(in)"], data["v(load)"])
+    return [("settle_us", 1e6 * value) for value in times]
+
+
+BENCHES = {"ring": ring, "carrier": carrier, "thd": thd, "testmode": testmode, "settle": settle}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m docub.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    bench = parser.parse_args(argv).bench
+    try:
+        figures = BENCHES[bench]()
+    except (OSError, ValueError) as error:
+        print(f"docub.post {bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"docub.post {bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,261 @@
+import numpy as np
+import pytest
+from scipy.signal import lfilter
+
+from docub.measure import (MeasurementError, carrier_gain, regression_gain, ring_fit,
+                           settling_time, thd_dbc)
+
+FS = 200e3
+H_D, A1_D, A2_D = 0.029975, 1.845096, 0.940049
+
+
+def decay(f0, q, count=200, offset=0.0, chop=0.0, phase=0.4, amplitude=0.05):
+    omega_0 = 2 * np.pi * f0
+    sigma = omega_0 / (2 * q)
+    omega_damped = np.sqrt(omega_0 ** 2 - sigma ** 2)
+    n = np.arange(count)
+    return (offset + chop * (-1.0) ** n
+            + amplitude * np.exp(-sigma * n / FS) * np.cos(omega_damped * n / FS + phase))
+
+
+# Ringing fit
+
+@pytest.mark.parametrize("f0, q, offset, chop", [
+    (10e3, 5.0, 0.0, 0.0),
+    (10e3, 3.0, 0.6, 0.0),
+    (10e3, 8.0, 0.6, 2e-3),
+    (8e3, 3.0, 0.0, -3e-3),
+    (12e3, 8.0, 0.55, 1e-3),
+])
+def test_ring_fit_synthetic_decays(f0, q, offset, chop):
+    fit = ring_fit(decay(f0, q, offset=offset, chop=chop), FS)
+    assert fit.f0 == pytest.approx(f0, rel=1e-6)
+    assert fit.q == pytest.approx(q, rel=1e-6)
+
+
+def test_ring_fit_uses_undamped_frequency():
+    # At Q = 3 the damped frequency is 1.4% below f0, so dropping the term shows.
+    fit = ring_fit(decay(10e3, 3.0), FS)
+    damped = fit.angle * FS / (2 * np.pi)
+    assert damped == pytest.approx(10e3 * np.sqrt(1 - 1 / 36), rel=1e-6)
+    assert fit.f0 == pytest.approx(10e3, rel=1e-4)
+
+
+def test_ring_fit_ideal_filter():
+    step = np.full(200, 0.05)
+    samples = 0.6 + lfilter([H_D, 0, -H_D], [1, -A1_D, A2_D], step)
+    fit = ring_fit(samples, FS)
+    assert f"{fit.f0 / 1e3:.3f}" == "10.002"
+    assert f"{fit.q:.2f}" == "5.08"
+
+
+def test_ring_fit_with_noise():
+    rng = np.random.default_rng(3)
+    samples = decay(10e3, 5.0, offset=0.6, chop=1e-3) + rng.normal(0, 5e-5, 200)
+    fit = ring_fit(samples, FS)
+    assert fit.f0 == pytest.approx(10e3, rel=2e-3)
+    assert fit.q == pytest.approx(5.0, rel=2e-2)
+
+
+def test_ring_fit_scales_with_sample_rate():
+    fit = ring_fit(decay(10e3, 5.0), 2 * FS)
+    assert fit.f0 == pytest.approx(20e3, rel=1e-6)
+    assert fit.q == pytest.approx(5.0, rel=1e-6)
+
+
+def test_ring_fit_rejects_growing_ringing():
+    n = np.arange(200)
+    samples = 0.01 * 1.01 ** n * np.cos(0.3 * n)
+    with pytest.raises(MeasurementError, match="does not decay"):
+        ring_fit(samples, FS)
+
+
+@pytest.mark.parametrize("samples", [
+    np.full(200, 0.6),
+    np.random.default_rng(5).normal(0, 1e-3, 200),
+])
+def test_ring_fit_rejects_missing_ringing(samples):
+    with pytest.raises(MeasurementError):
+        ring_fit(samples, FS)
+
+
+@pytest.mark.parametrize("samples", [
+    [],
+    decay(10e3, 5.0, count=8),
+    np.where(np.arange(200) == 50, np.nan, decay(10e3, 5.0)),
+    decay(10e3, 5.0).reshape(20, 10),
+])
+def test_ring_fit_rejects_bad_input(samples):
+    with pytest.raises(MeasurementError):
+        ring_fit(samples, FS)
+
+
+# Carrier gain and THD
+
+def carrier(amplitude, count=200, harmonics=(), chop=0.0, phase=0.7):
+    angle = 2 * np.pi * 10e3 * np.arange(count) / FS + phase
+    wave = 0.6 + amplitude * np.sin(angle) + chop * (-1.0) ** np.arange(count)
+    for k, relative in harmonics:
+        wave += amplitude * relative * np.cos(k * angle + 0.2 * k)
+    return wave
+
+
+def test_carrier_gain_known_amplitude():
+    assert carrier_gain(carrier(0.291, chop=2e-3), FS, 10e3, 0.3) == pytest.approx(0.97, abs=1e-9)
+
+
+def test_carrier_gain_trims_to_whole_periods_from_the_end():
+    samples = carrier(0.291, count=215)
+    samples[:15] += 0.2
+    assert carrier_gain(samples, FS, 10e3, 0.3) == pytest.approx(0.97, abs=1e-9)
+
+
+def test_carrier_gain_ignores_other_frequencies():
+    n = np.arange(200)
+    samples = carrier(0.15) + 0.1 * np.sin(2 * np.pi * 20e3 * n / FS)
+    assert carrier_gain(samples, FS, 10e3, 0.3) == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("samples, f_carrier, amplitude", [
+    (carrier(0.3, count=15), 10e3, 0.3),
+    (carrier(0.3), 10e3, 0.0),
+    (carrier(0.3), 10e3, -0.3),
+    (carrier(0.3), 120e3, 0.3),
+    (np.where(np.arange(200) == 7, np.inf, carrier(0.3)), 10e3, 0.3),
+])
+def test_carrier_gain_rejects_bad_input(samples, f_carrier, amplitude):
+    with pytest.raises(MeasurementError):
+        carrier_gain(samples, FS, f_carrier, amplitude)
+
+
+def test_thd_known_harmonics():
+    samples = carrier(0.4, harmonics=[(2, 1e-3), (3, 5e-4)], chop=5e-3)
+    assert thd_dbc(samples, FS, 10e3) == pytest.approx(20 * np.log10(np.hypot(1e-3, 5e-4)),
+                                                        abs=1e-6)
+
+
+def test_thd_counts_ninth_but_not_tenth_harmonic():
+    assert thd_dbc(carrier(0.4, harmonics=[(9, 1e-2), (2, 1e-6)]), FS, 10e3) == pytest.approx(
+        -40.0, abs=1e-4)
+    assert thd_dbc(carrier(0.4, harmonics=[(2, 1e-3)], chop=0.01), FS, 10e3) == pytest.approx(
+        -60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("samples, f_carrier", [
+    (carrier(0.4, count=10), 10e3),
+    (carrier(0.4), 12e3),
+    (np.full(200, 0.6), 10e3),
+    ("garbled", 10e3),
+])
+def test_thd_rejects_bad_input(samples, f_carrier):
+    with pytest.raises(MeasurementError):
+        thd_dbc(samples, FS, f_carrier)
+
+
+# Step settling
+
+def exponential_steps(edges, count=6000, stop=12e-6):
+    """Input steps at each (time, level, tau); the output follows each with its own tau."""
+    time = np.linspace(0, stop, count + 1)
+    before = 0.3
+    vin = np.full(time.size, before)
+    vout = np.full(time.size, before)
+    for edge, new, tau in edges:
+        after = time >= edge
+        vin[after] = new
+        vout[after] = new + (before - new) * np.exp(-(time[after] - edge) / tau)
+        before = new
+    return time, vin, vout
+
+
+@pytest.mark.parametrize("taus", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
+def test_settling_each_edge_in_order(taus):
+    time, vin, vout = exponential_steps([(1e-6, 0.8, taus[0]), (6e-6, 0.3, taus[1])])
+    expected = np.array(taus) * np.log(1e3)
+    assert settling_time(time, vin, vout) == pytest.approx(expected, rel=5e-3)
+
+
+def test_settling_tolerance_scales():
+    time, vin, vout = exponential_steps([(1e-6, 0.8, 0.2e-6)])
+    assert settling_time(time, vin, vout, tol=1e-2) == pytest.approx([0.2e-6 * np.log(100)],
+                                                                    rel=5e-3)
+
+
+def test_settling_takes_the_last_exit_from_the_band():
+    time = np.linspace(0, 5e-6, 50001)
+    vin = np.where(time >= 1e-6, 0.8, 0.3)
+    vout = np.interp(time, [0, 1e-6, 1.5e-6, 2.95e-6, 3.0e-6, 3.1e-6, 3.15e-6, 5e-6],
+                     [0.3, 0.3, 0.8, 0.8, 0.8015, 0.8015, 0.8, 0.8])
+    assert settling_time(time, vin, vout) == pytest.approx([2.1333e-6], rel=1e-3)
+
+
+def test_settling_rejects_output_still_moving():
+    time = np.linspace(0, 5e-6, 5001)
+    vin = np.where(time >= 1e-6, 0.8, 0.3)
+    vout = np.where(time >= 1e-6, 0.8 + 0.01 * (time - 1e-6) / 4e-6 * np.sin(3e7 * time), 0.3)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settling_time(time, vin, vout)
+
+
+@pytest.mark.parametrize("case", ["flat input", "flat output", "lengths", "nan", "short"])
+def test_settling_rejects_bad_input(case):
+    time, vin, vout = exponential_steps([(1e-6, 0.8, 0.1e-6)])
+    if case == "flat input":
+        vin = np.full(time.size, 0.5)
+    elif case == "flat output":
+        vout = np.full(time.size, 0.3)
+    elif case == "lengths":
+        vout = vout[:-1]
+    elif case == "nan":
+        vout[100] = np.nan
+    elif case == "short":
+        time, vin, vout = time[:2], vin[:2], vout[:2]
+    with pytest.raises(MeasurementError):
+        settling_time(time, vin, vout)
+
+
+# Regression gain
+
+def chopped(gain, count=60, start=0):
+    rng = np.random.default_rng(11)
+    chop = (np.arange(count) + start) % 2
+    x = 0.6 + 0.2 * rng.uniform(-1, 1, count) + 0.05 * chop
+    y = gain * x + 0.01 + 0.004 * np.where(chop == 1, 1, -1)
+    return x, y, chop
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_regression_gain_with_chop(start):
+    x, y, chop = chopped(0.998, start=start)
+    assert regression_gain(x, y, chop) == pytest.approx(0.998, abs=1e-12)
+
+
+def test_regression_gain_needs_the_chop_term():
+    x, y, chop = chopped(0.998)
+    assert abs(regression_gain(x, y) - 0.998) > 1e-3
+
+
+def test_regression_gain_sign_and_plain_fit():
+    x = np.array([0.3, 0.5, 0.7, 0.9])
+    assert regression_gain(x, 0.6 - 0.5 * (x - 0.6)) == pytest.approx(-0.5, abs=1e-12)
+    assert regression_gain(x, 2 * x + 0.1) == pytest.approx(2.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["one state", "lengths", "flat x", "nan", "two points",
+                                  "chop length"])
+def test_regression_gain_rejects_bad_input(case):
+    x, y, chop = chopped(0.998)
+    if case == "one state":
+        chop = np.zeros(x.size)
+    elif case == "lengths":
+        y = y[:-1]
+    elif case == "flat x":
+        x = np.full(x.size, 0.6)
+    elif case == "nan":
+        y[3] = np.nan
+    elif case == "two points":
+        x, y, chop = x[:2], y[:2], None
+    elif case == "chop length":
+        chop = chop[:-1]
+    with pytest.raises(MeasurementError):
+        regression_gain(x, y, chop)

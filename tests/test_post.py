@@ -1,0 +1,284 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from docub import post, waves
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_post(bench, folder):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, "-m", "docub.post", bench], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    return result
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = []
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unparsed line {line!r}"
+        found.append((name, float(value)))
+    return found
+
+
+def write_waves(path, names, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack(columns)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += ["".join(f" {value: .8e} " for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def copy_waves(source, target, change=None, drop=None):
+    data = waves.read(source)
+    names = [name for name in data.names if name != drop]
+    columns = {name: data[name].copy() for name in names}
+    if change:
+        change(columns)
+    write_waves(target, names, [columns[name] for name in names])
+
+
+# Waveform files
+
+def test_read_ngspice_wrdata():
+    data = waves.read(CASES / "wrdata" / "clock.txt")
+    assert data.names == ["time", "v(ph1)", "v(vin)", "v(vout)"]
+    assert data["ph1"] is data["V(PH1)"]
+    edges = waves.falling_edges(data.time, data["v(ph1)"])
+    assert edges == pytest.approx([2.415e-6, 7.415e-6], abs=1e-10)
+    assert waves.sample_before(data.time, data["v(vin)"], edges) == pytest.approx([0.7, 0.7])
+    late = waves.sample_before(data.time, data["v(vout)"], edges[1:])
+    assert late == pytest.approx([0.7 - 0.1 * np.exp(-(7.395 - 1.205))], abs=5e-5)
+
+
+def test_falling_edges_ignore_rising_edges():
+    time = np.array([0, 1, 2, 3, 4, 5, 6, 7]) * 1e-6
+    clock = np.array([0, 1.2, 1.2, 0, 0, 1.2, 0.9, 0])
+    assert waves.falling_edges(time, clock) == pytest.approx([2.5e-6, 6.333333e-6])
+
+
+def test_sample_before_reads_ahead_of_the_edge():
+    time = np.array([0, 1e-6, 1.0e-6 + 1e-9, 3e-6])
+    signal = np.array([0.2, 0.2, 0.9, 0.9])
+    assert waves.sample_before(time, signal, [1.01e-6]) == pytest.approx([0.2])
+    assert waves.sample_before(time, signal, [1.01e-6], lead=5e-9) == pytest.approx([0.9])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time v(ph1)\n", "fewer than two rows"),
+    (" v(ph1) time\n 0 0\n 1 1\n", "must start with 'time'"),
+    (" time v(ph1)\n 0 0\n 1e-6\n", "fields"),
+    (" time v(ph1)\n 0 0\n 1e-6 abc\n", "not a number"),
+    (" time v(ph1)\n 0 0\n 1e-6 nan\n", "non-finite"),
+    (" time v(ph1)\n 1e-6 0\n 0 1\n", "not increasing"),
+    (" time v(ph1) V(PH1)\n 0 0 0\n 1e-6 1 1\n", "repeated"),
+])
+def test_read_rejects_garbled_files(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(waves.WaveformError, match=message):
+        waves.read(path)
+
+
+def test_read_rejects_missing_file_and_column(tmp_path):
+    with pytest.raises(waves.WaveformError, match="no such"):
+        waves.read(tmp_path / "absent.txt")
+    data = waves.read(CASES / "wrdata" / "clock.txt")
+    with pytest.raises(waves.WaveformError, match="v\\(o2\\)"):
+        data.require("v(o2)")
+    with pytest.raises(waves.WaveformError):
+        data["v(o2)"]
+
+
+def test_flat_clock_has_no_edges():
+    with pytest.raises(waves.WaveformError):
+        waves.falling_edges(np.arange(4.0), np.zeros(4))
+
+
+# Figures of each bench
+
+def test_ring_figures():
+    found = dict(figures(run_post("ring", CASES / "post")))
+    assert found["f0_khz"] == pytest.approx(10.0016, abs=1e-4)
+    assert found["q"] == pytest.approx(5.0824, abs=1e-4)
+    assert found["ring_samples"] == 138
+
+
+def test_carrier_figures():
+    found = dict(figures(run_post("carrier", CASES / "post")))
+    assert found["gain"] == pytest.approx(0.97, abs=1e-6)
+    assert found["vcm_error_mv"] == pytest.approx(0.8 - 0.3 / 200, abs=1e-4)
+    assert found["vout_min"] == pytest.approx(0.307, abs=1e-6)
+    assert found["vout_max"] == pytest.approx(0.889, abs=1e-6)
+    assert found["o2_min"] == pytest.approx(0.35, abs=1e-6)
+    assert found["o2_max"] == pytest.approx(0.85, abs=1e-6)
+
+
+def test_thd_figures():
+    found = dict(figures(run_post("thd", CASES / "post")))
+    assert found["thd_dbc"] == pytest.approx(20 * np.log10(np.hypot(1e-3, 5e-4)), abs=1e-4)
+    assert found["gain"] == pytest.approx(0.98, abs=1e-6)
+
+
+def test_testmode_figures():
+    found = figures(run_post("testmode", CASES / "post"))
+    assert [name for name, _ in found] == [
+        "uga1_filter_gain", "uga1_test_gain", "gain_error_pct",
+        "uga2_filter_gain", "uga2_test_gain", "gain_error_pct", "observe_error_mv"]
+    values = [value for _, value in found]
+    assert values[0] == pytest.approx(0.998, abs=1e-7)
+    assert values[1] == pytest.approx(0.9985, abs=1e-7)
+    assert values[2] == pytest.approx(100 * (0.9985 / 0.998 - 1), abs=1e-5)
+    assert values[3] == pytest.approx(0.996, abs=1e-7)
+    assert values[4] == pytest.approx(0.9935, abs=1e-7)
+    assert values[5] == pytest.approx(100 * (1 - 0.9935 / 0.996), abs=1e-5)
+    assert values[6] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_settle_figures():
+    found = figures(run_post("settle", CASES / "post"))
+    assert [name for name, _ in found] == ["settle_us", "settle_us"]
+    expected = np.array([0.10, 0.15]) * np.log(1e3)
+    assert [value for _, value in found] == pytest.approx(expected, rel=2e-3)
+
+
+# Worst picks in both orders
+
+def call_post(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([bench])
+    return code, capsys.readouterr()
+
+
+def test_vcm_error_in_both_orders(tmp_path, monkeypatch, capsys):
+    def reverse(columns):
+        columns["v(vcm)"] = 1.2 - columns["v(vcm)"]
+
+    copy_waves(CASES / "post" / "carrier.txt", tmp_path / "carrier.txt", reverse)
+    code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    assert "vcm_error_mv = 0.7985" in output.out
+
+
+def test_observe_error_in_both_orders(tmp_path, monkeypatch, capsys):
+    def reverse(columns):
+        columns["v(testout)"] = 2 * columns["v(vcm)"] - columns["v(testout)"]
+
+    copy_waves(CASES / "post" / "testmode.txt", tmp_path / "testmode.txt", reverse)
+    code, output = call_post("testmode", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    assert output.out.splitlines()[-1] == "observe_error_mv = 0.7"
+
+
+def test_thd_uses_written_source(tmp_path, monkeypatch, capsys):
+    copy_waves(CASES / "post" / "carrier.txt", tmp_path / "thd.txt")
+    code, output = call_post("thd", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    assert "gain = 0.97" in output.out.splitlines()
+
+
+# Missing and garbled inputs
+
+@pytest.mark.parametrize("bench", sorted(post.BENCHES))
+def test_missing_file_fails(bench, tmp_path):
+    result = run_post(bench, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no such waveform file" in result.stderr
+
+
+def test_unset_run_folder_fails():
+    result = run_post("ring", None)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_garbled_file_fails():
+    result = run_post("ring", CASES / "garbled")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not a number" in result.stderr
+
+
+@pytest.mark.parametrize("bench, column", [
+    ("ring", "v(vin)"), ("carrier", "v(o2)"), ("thd", "v(ph1)"), ("testmode", "v(x2)"),
+    ("settle", "v(load)"),
+])
+def test_missing_column_fails(bench, column, tmp_path, monkeypatch, capsys):
+    copy_waves(CASES / "post" / f"{bench}.txt", tmp_path / f"{bench}.txt", drop=column)
+    code, output = call_post(bench, tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert column in output.err
+
+
+def test_missing_tsel_segment_fails(tmp_path, monkeypatch, capsys):
+    def no_observe(columns):
+        both = (columns["v(tsel0)"] > 0.6) & (columns["v(tsel1)"] > 0.6)
+        columns["v(tsel0)"][both] = 0.0
+
+    copy_waves(CASES / "post" / "testmode.txt", tmp_path / "testmode.txt", no_observe)
+    code, output = call_post("testmode", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert "TSEL" in output.err
+
+
+def test_short_carrier_run_fails(tmp_path, monkeypatch, capsys):
+    data = waves.read(CASES / "post" / "carrier.txt")
+    keep = data.time < 0.8e-3
+    write_waves(tmp_path / "carrier.txt", data.names, [data[name][keep] for name in data.names])
+    code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert "shorter" in output.err
+
+
+def test_wrong_clock_rate_fails(tmp_path, monkeypatch, capsys):
+    def slow(columns):
+        columns["time"] = 2 * columns["time"]
+
+    copy_waves(CASES / "post" / "ring.txt", tmp_path / "ring.txt", slow)
+    code, output = call_post("ring", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert "period" in output.err
+
+
+# Probe names as the benches write them
+
+def test_inner_probe_answers_for_its_net(tmp_path):
+    path = tmp_path / "inner.txt"
+    write_waves(path, ["time", "v(xdut.o2)", "v(xdut.vcm)", "v(xdut.x1.vcm)"],
+                [np.array([0.0, 1e-6]), np.array([0.1, 0.2]), np.array([0.3, 0.4]),
+                 np.array([0.5, 0.6])])
+    data = waves.read(path)
+    assert list(data["v(o2)"]) == [0.1, 0.2]
+    with pytest.raises(waves.WaveformError, match="matches"):
+        data["v(vcm)"]
+    assert list(data["v(x1.vcm)"]) == [0.5, 0.6]
+
+
+def test_testmode_reads_bench_names(tmp_path, monkeypatch, capsys):
+    data = waves.read(CASES / "post" / "testmode.txt")
+    renamed = {"v(o1)": "v(vout)", "v(x1)": "v(xdut.x1)", "v(x2)": "v(xdut.x2)",
+               "v(o2)": "v(xdut.o2)", "v(vcm)": "v(xdut.vcm)"}
+    write_waves(tmp_path / "testmode.txt", [renamed.get(name, name) for name in data.names],
+                [data[name] for name in data.names])
+    code, output = call_post("testmode", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    expected = run_post("testmode", CASES / "post").stdout
+    assert output.out == expected
