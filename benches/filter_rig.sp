@@ -3,7 +3,8 @@
 .param vdd=1.2
 .param period=5u phase=2.3u edge=4n start=1u
 
-vdd vdd 0 {vdd}
+* supply ramps up, since the operating point of the whole chip at full supply does not converge
+vdd vdd 0 pwl(0 0 2u {vdd})
 vss vss 0 0
 
 * non-overlapping phases, 0.2 us gaps, through 50 ohm host drivers

@@ -7,7 +7,7 @@ bsource src 0 v = {vdd/2} + 0.3*sin(6.283185307*10k*time)
 * supply power in uW
 bpower power 0 v = -i(vdd)*{vdd}*1e6
 
-* 40 whole clock periods once the filter runs
-.tran 20n 0.3m 0 50n
-.meas tran power_uw avg v(power) from=101u to=301u
+* 20 whole clock periods once the filter runs
+.tran 100n 0.15m 0 250n
+.meas tran power_uw avg v(power) from=41u to=141u
 .end

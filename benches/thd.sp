@@ -2,14 +2,14 @@ Docub linearity bench
 .include filter_rig.sp
 .include filter_idle_pins.sp
 
-* 0.8 Vpp carrier, envelope as in the carrier bench
-bsource src 0 v = {vdd/2} + 0.4*sin(6.283185307*10k*time)*min(1, time/0.2m)
+* 0.8 Vpp carrier, fitted with the start-up mode as in the carrier bench
+bsource src 0 v = {vdd/2} + 0.4*sin(6.283185307*10k*time)
 
 .control
-save v(ph1) v(vout)
-tran 20n 1.5m 0 50n
+save v(ph1) v(src) v(vout)
+tran 100n 0.56m 0 250n
 set wr_singlescale
 set wr_vecnames
-wrdata thd.txt v(ph1) v(vout)
+wrdata thd.txt v(ph1) v(src) v(vout)
 .endc
 .end

@@ -152,6 +152,37 @@ xe_so21 vcm_e co2_e vdd vss vdd vss tg
 xe_so22 vcm_e co2_e vdd vss vdd vss tg
 Xe_co2 co2_e vss cap_cmim w=65.8u l=65.8u
 
+* UGA1 in test mode at three TESTIN levels
+* The force gate and the tester's 10 pF and 1 Mohm sit inside the loop, which closes through the sense path.
+xbias_test ib_f ib_g ib_h vcm_test vdd vss bias
+vtestin_f testin_f 0 0.15
+xf x1_f inn_f amp_f chop chop_b ib_f vdd vss uga
+vfy amp_f out_f 0
+vfinj out_f net_f dc 0 ac 1
+ifinj 0 net_f dc 0 ac 0
+vfx net_f o1_f 0
+xtmux_f testin_f testout_f vcm x1_f inn_f o1_f mid inn2_f mid vdd vss vss vdd vss tmux
+ctester_f testout_f 0 10p
+rtester_f testout_f 0 1meg
+vtestin_g testin_g 0 {middle}
+xg x1_g inn_g amp_g chop chop_b ib_g vdd vss uga
+vgy amp_g out_g 0
+vginj out_g net_g dc 0 ac 1
+iginj 0 net_g dc 0 ac 0
+vgx net_g o1_g 0
+xtmux_g testin_g testout_g vcm x1_g inn_g o1_g mid inn2_g mid vdd vss vss vdd vss tmux
+ctester_g testout_g 0 10p
+rtester_g testout_g 0 1meg
+vtestin_h testin_h 0 {vdd-0.15}
+xh x1_h inn_h amp_h chop chop_b ib_h vdd vss uga
+vhy amp_h out_h 0
+vhinj out_h net_h dc 0 ac 1
+ihinj 0 net_h dc 0 ac 0
+vhx net_h o1_h 0
+xtmux_h testin_h testout_h vcm x1_h inn_h o1_h mid inn2_h mid vdd vss vss vdd vss tmux
+ctester_h testout_h 0 10p
+rtester_h testout_h 0 1meg
+
 .control
 set num_threads=1
 ac dec 20 10 10meg
@@ -160,6 +191,9 @@ let tv_b = -v(out_b)/v(net_b)
 let tv_c = -v(out_c)/v(net_c)
 let tv_d = -v(out_d)/v(net_d)
 let tv_e = -v(out_e)/v(net_e)
+let tv_f = -v(out_f)/v(net_f)
+let tv_g = -v(out_g)/v(net_g)
+let tv_h = -v(out_h)/v(net_h)
 
 * current injection
 alter vainj ac=0
@@ -167,15 +201,21 @@ alter vbinj ac=0
 alter vcinj ac=0
 alter vdinj ac=0
 alter veinj ac=0
+alter vfinj ac=0
+alter vginj ac=0
+alter vhinj ac=0
 alter iainj ac=1
 alter ibinj ac=1
 alter icinj ac=1
 alter idinj ac=1
 alter ieinj ac=1
+alter ifinj ac=1
+alter iginj ac=1
+alter ihinj ac=1
 ac dec 20 10 10meg
 
 * Middlebrook's combination, one loop at a time
-foreach loop a b c d e
+foreach loop a b c d e f g h
   let tv = ac1.tv_{$loop}
   let ti = -i(v{$loop}y)/i(v{$loop}x)
   let t = (tv*ti - 1)/(tv + ti + 2)

@@ -112,7 +112,18 @@ def _whole_periods(y, fs, f_carrier):
         f"{y.size} samples hold no whole number of {f_carrier:g} Hz periods at {fs:g} Hz")
 
 
-def _harmonic_fit(samples, fs, f_carrier, harmonics):
+def _harmonic_basis(count, fs, f_carrier, harmonics):
+    n = np.arange(count)
+    columns = [np.ones(count), _alternating(count)]
+    for k in harmonics:
+        phase = 2 * np.pi * k * f_carrier / fs * n
+        columns += [np.cos(phase), np.sin(phase)]
+    return np.column_stack(columns)
+
+
+def _harmonic_fit(samples, fs, f_carrier, harmonics, pole=None):
+    """Amplitude of each harmonic. With a pole (radius, angle) as a start, a decaying mode of
+    the filter is fitted alongside, so the samples need not wait for the start-up to die out."""
     y = _samples(samples, "output samples", 4)
     fs = _positive(fs, "fs")
     f_carrier = _positive(f_carrier, "carrier frequency")
@@ -121,29 +132,43 @@ def _harmonic_fit(samples, fs, f_carrier, harmonics):
             raise MeasurementError(
                 f"harmonic {k} at {k * f_carrier:g} Hz is not below fs/2 = {fs / 2:g} Hz")
     y = _whole_periods(y, fs, f_carrier)
+    basis = _harmonic_basis(y.size, fs, f_carrier, harmonics)
 
-    n = np.arange(y.size)
-    columns = [np.ones(y.size), _alternating(y.size)]
-    for k in harmonics:
-        phase = 2 * np.pi * k * f_carrier / fs * n
-        columns += [np.cos(phase), np.sin(phase)]
-    basis = np.column_stack(columns)
+    if pole is not None:
+        steady = basis
+
+        def with_mode(params):
+            return np.column_stack([steady, _ring_basis(*params, y.size)[:, 2:]])
+
+        def residual(params):
+            full = with_mode(params)
+            coefficients, *_ = np.linalg.lstsq(full, y, rcond=None)
+            return full @ coefficients - y
+
+        radius, angle = pole
+        if not (0 < radius < 1 and 0 < angle < np.pi):
+            raise MeasurementError(f"pole start {pole!r} is not a decaying oscillation")
+        fit = least_squares(residual, [radius, angle], bounds=([1e-3, 1e-3], [0.9999, np.pi - 1e-3]),
+                            x_scale=[0.01, 0.01], xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+        basis = with_mode(fit.x)
+
     if y.size < basis.shape[1]:
         raise MeasurementError(f"{y.size} samples for {basis.shape[1]} fitted terms")
     coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
     if rank < basis.shape[1]:
         raise MeasurementError("harmonic fit is singular")
-    return np.hypot(coefficients[2::2], coefficients[3::2])
+    count = 2 * len(harmonics)
+    return np.hypot(coefficients[2:2 + count:2], coefficients[3:3 + count:2])
 
 
-def carrier_gain(samples, fs, f_carrier, source_amplitude):
+def carrier_gain(samples, fs, f_carrier, source_amplitude, pole=None):
     source_amplitude = _positive(source_amplitude, "source amplitude")
-    (amplitude,) = _harmonic_fit(samples, fs, f_carrier, [1])
+    (amplitude,) = _harmonic_fit(samples, fs, f_carrier, [1], pole)
     return float(amplitude / source_amplitude)
 
 
-def thd_dbc(samples, fs, f_carrier, highest=9):
-    amplitudes = _harmonic_fit(samples, fs, f_carrier, range(1, highest + 1))
+def thd_dbc(samples, fs, f_carrier, highest=9, pole=None):
+    amplitudes = _harmonic_fit(samples, fs, f_carrier, range(1, highest + 1), pole)
     if amplitudes[0] <= 1e-6 * np.max(np.abs(samples)):
         raise MeasurementError("no carrier in the samples")
     distortion = np.sqrt(np.sum(amplitudes[1:] ** 2))

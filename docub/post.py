@@ -14,6 +14,10 @@ CARRIER = 10e3
 PHASE_OFFSET = 2.5e-6
 CHOP_PERIOD = 10e-6
 LAST_WINDOW = 1.0e-3
+# The filter runs from about 21 us. Carrier figures use the samples after this time, fitted
+# together with the decaying start-up mode.
+SETTLE_START = 50e-6
+POLE_START = (0.969561, 0.313040)
 FILTER_SKIP = 0.1e-3
 OBSERVE_WINDOW = 10e-6
 LEVEL_TOLERANCE = 5e-3
@@ -87,15 +91,21 @@ def ring():
     return [("f0_khz", fit.f0 / 1e3), ("q", fit.q), ("ring_samples", samples.size)]
 
 
+def settled_window(data, edges):
+    if data.time[-1] < SETTLE_START + 5 / CARRIER:
+        raise PostError(f"run ends at {data.time[-1] * 1e6:.4g} us, before five carrier periods after {SETTLE_START * 1e6:g} us")
+    return SETTLE_START, edges[edges - waves.SAMPLE_LEAD >= SETTLE_START]
+
+
 def carrier():
     data = load("carrier", "v(ph1)", "v(src)", "v(vout)", "v(vcm)", "v(o2)")
     time = data.time
-    start, edges = last_window(data, clock_edges(data))
+    start, edges = settled_window(data, clock_edges(data))
 
     source = waves.sample_before(time, data["v(src)"], edges)
     output = waves.sample_before(time, data["v(vout)"], edges)
     amplitude = measure.carrier_gain(source, SAMPLE_RATE, CARRIER, 1.0)
-    gain = measure.carrier_gain(output, SAMPLE_RATE, CARRIER, amplitude)
+    gain = measure.carrier_gain(output, SAMPLE_RATE, CARRIER, amplitude, pole=POLE_START)
 
     vcm = waves.sample_before(time, data["v(vcm)"], edges)
     window = data.window(start)
@@ -112,7 +122,7 @@ def carrier():
 def thd():
     data = load("thd", "v(ph1)", "v(vout)")
     time = data.time
-    _, edges = last_window(data, clock_edges(data))
+    _, edges = settled_window(data, clock_edges(data))
     output = waves.sample_before(time, data["v(vout)"], edges)
 
     # The 0.8 Vpp source of the THD row, unless the bench writes it
@@ -121,8 +131,8 @@ def thd():
         source = waves.sample_before(time, data["v(src)"], edges)
         amplitude = measure.carrier_gain(source, SAMPLE_RATE, CARRIER, 1.0)
     return [
-        ("thd_dbc", measure.thd_dbc(output, SAMPLE_RATE, CARRIER)),
-        ("gain", measure.carrier_gain(output, SAMPLE_RATE, CARRIER, amplitude)),
+        ("thd_dbc", measure.thd_dbc(output, SAMPLE_RATE, CARRIER, pole=POLE_START)),
+        ("gain", measure.carrier_gain(output, SAMPLE_RATE, CARRIER, amplitude, pole=POLE_START)),
     ]
 
 

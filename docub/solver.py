@@ -291,8 +291,9 @@ def size(target, unit, parasitics=None, gains=(1.0, 1.0)):
     parasitics.check()
     coefficients = bilinear_bandpass(target)
     for gain in gains:
-        if not (isinstance(gain, (int, float)) and 0.5 < gain <= 1.0):
-            raise SizingError(f"a UGA gain of {gain!r} is outside 0.5 to 1")
+        # A follower's gain sits a little above 1 where its summing stage is not balanced
+        if not (isinstance(gain, (int, float)) and 0.5 < gain < 1.05):
+            raise SizingError(f"a UGA gain of {gain!r} is outside 0.5 to 1.05")
     if not (isinstance(unit, (int, float)) and unit > 0):
         raise SizingError(f"the unit capacitance must be positive, not {unit!r}")
 
@@ -305,16 +306,21 @@ def size(target, unit, parasitics=None, gains=(1.0, 1.0)):
         free = np.array([start[name] for name in ("c1", "c4", "c5", "c6")])
 
         def total(c3):
-            return sum(_design(f1, f2, c3, free, parasitics, gains, coefficients).values())
+            try:
+                return sum(_design(f1, f2, c3, free, parasitics, gains, coefficients).values())
+            except SizingError:
+                return math.inf
 
-        found = optimize.minimize_scalar(total, bracket=(0.9 * start["c3"], start["c3"], 1.1 * start["c3"]),
-                                         tol=1e-10)
+        found = optimize.minimize_scalar(total, bounds=(0.8 * start["c3"], 1.25 * start["c3"]), method="bounded",
+                                         options={"xatol": 1e-7 * start["c3"]})
+        if not math.isfinite(found.fun):
+            raise SizingError("no C3 near the closed form solves the charge equations with these parasitics")
         return _design(f1, f2, found.x, free, parasitics, gains, coefficients)
 
     # F1 and F2 scale C1 and C6 almost in proportion, so a few fixed-point steps put both at one unit
     for _ in range(30):
         caps = inner(f1, f2)
-        if max(abs(caps["c1"] / unit - 1), abs(caps["c6"] / unit - 1)) < 1e-12:
+        if max(abs(caps["c1"] / unit - 1), abs(caps["c6"] / unit - 1)) < 1e-9:
             break
         f1, f2 = f1 * unit / caps["c1"], f2 * unit / caps["c6"]
     else:

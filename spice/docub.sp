@@ -4,8 +4,8 @@
 .include wires.sp
 
 .subckt docub vin vout testin testout ph1 ph2 tsel0 tsel1 rst_n vdd vss
-xtctl ph2 rst_n tsel0 tsel1 chop run test1 test2 observe vdd vss tctl
-xphdrv ph1 ph2 chop run p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b ch ch_b vdd vss phdrv
+xtctl ph2 rst_n tsel0 tsel1 chop run test1 test2 observe clear vdd vss tctl
+xphdrv ph1 ph2 chop run clear p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b ch ch_b vdd vss phdrv
 xbias ib_uga1 ib_uga2 ib_vcm vcm_raw vdd vss bias
 xvcm vcm_raw vcm ib_vcm vdd vss vcmbuf
 

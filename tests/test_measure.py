@@ -2,6 +2,8 @@ import numpy as np
 import pytest
 from scipy.signal import lfilter
 
+from docub import measure
+
 from docub.measure import (MeasurementError, carrier_gain, regression_gain, ring_fit,
                            settling_time, thd_dbc)
 
@@ -259,3 +261,35 @@ def test_regression_gain_rejects_bad_input(case):
         chop = chop[:-1]
     with pytest.raises(MeasurementError):
         regression_gain(x, y, chop)
+
+
+# Carrier with the start-up still ringing
+
+def _carrier_with_mode(gain, count=100, mode=0.3, f_mode=9.95e3, q=5.0):
+    fs, n = 200e3, np.arange(count)
+    sigma = np.pi * f_mode / q
+    radius, angle = np.exp(-sigma / fs), 2 * np.pi * f_mode / fs
+    steady = 0.6 + 0.3 * gain * np.sin(2 * np.pi * 10e3 / fs * n + 0.4) + 2e-3 * (-1) ** n
+    return steady + mode * radius ** n * np.cos(angle * n + 1.1)
+
+
+@pytest.mark.parametrize("gain", [0.98, 0.49, 1.96])
+def test_carrier_gain_through_start_up_ringing(gain):
+    samples = _carrier_with_mode(gain)
+    start = (np.sqrt(0.94), 0.313)
+    assert measure.carrier_gain(samples, 200e3, 10e3, 0.3, pole=start) == pytest.approx(gain, rel=1e-6)
+    # Without the mode in the fit, the start-up ringing spoils the figure
+    assert abs(measure.carrier_gain(samples, 200e3, 10e3, 0.3) / gain - 1) > 0.02
+
+
+def test_carrier_gain_rejects_a_growing_pole_start():
+    with pytest.raises(measure.MeasurementError, match="decaying"):
+        measure.carrier_gain(_carrier_with_mode(1.0), 200e3, 10e3, 0.3, pole=(1.2, 0.3))
+
+
+def test_thd_through_start_up_ringing():
+    fs, n = 200e3, np.arange(100)
+    phase = 2 * np.pi * 10e3 / fs * n
+    samples = 0.3 * np.sin(phase) + 3e-4 * np.sin(3 * phase) + _carrier_with_mode(0.0)
+    thd = measure.thd_dbc(samples, fs, 10e3, pole=(np.sqrt(0.94), 0.313))
+    assert thd == pytest.approx(20 * np.log10(1e-3), abs=0.01)

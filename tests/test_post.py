@@ -119,7 +119,8 @@ def test_ring_figures():
 def test_carrier_figures():
     found = dict(figures(run_post("carrier", CASES / "post")))
     assert found["gain"] == pytest.approx(0.97, abs=1e-6)
-    assert found["vcm_error_mv"] == pytest.approx(0.8 - 0.3 / 200, abs=1e-4)
+    # 230 samples after the settling start, with +0.8 and -0.5 mV spikes among them
+    assert found["vcm_error_mv"] == pytest.approx(0.8 - 0.3 / 230, abs=1e-5)
     assert found["vout_min"] == pytest.approx(0.307, abs=1e-6)
     assert found["vout_max"] == pytest.approx(0.889, abs=1e-6)
     assert found["o2_min"] == pytest.approx(0.35, abs=1e-6)
@@ -169,7 +170,8 @@ def test_vcm_error_in_both_orders(tmp_path, monkeypatch, capsys):
     copy_waves(CASES / "post" / "carrier.txt", tmp_path / "carrier.txt", reverse)
     code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
     assert code == 0, output.err
-    assert "vcm_error_mv = 0.7985" in output.out
+    found = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(found["vcm_error_mv"]) == pytest.approx(0.8 - 0.3 / 230, abs=1e-5)
 
 
 def test_observe_error_in_both_orders(tmp_path, monkeypatch, capsys):
@@ -239,12 +241,12 @@ def test_missing_tsel_segment_fails(tmp_path, monkeypatch, capsys):
 
 def test_short_carrier_run_fails(tmp_path, monkeypatch, capsys):
     data = waves.read(CASES / "post" / "carrier.txt")
-    keep = data.time < 0.8e-3
+    keep = data.time < 0.5e-3
     write_waves(tmp_path / "carrier.txt", data.names, [data[name][keep] for name in data.names])
     code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
     assert code != 0
     assert output.out == ""
-    assert "shorter" in output.err
+    assert "before five carrier periods" in output.err
 
 
 def test_wrong_clock_rate_fails(tmp_path, monkeypatch, capsys):

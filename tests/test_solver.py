@@ -222,7 +222,7 @@ def test_unknown_place_fails():
         solver.solve(TARGET, Parasitics({"x3": 1e-15}))
 
 
-@pytest.mark.parametrize("gains", [(0.5, 1.0), (1.0, 1.2), (float("nan"), 1.0)])
+@pytest.mark.parametrize("gains", [(0.5, 1.0), (1.0, 1.2), (float("nan"), 1.0), (0.999, -1.0)])
 def test_non_physical_gain_fails(gains):
     with pytest.raises(SizingError, match="gain"):
         solver.solve(TARGET, gains=gains, unit=150e-15)

@@ -71,7 +71,7 @@ def carrier():
     vcm = np.full(periods, 0.60)
     vcm[-150] += 0.8e-3
     vcm[-60] -= 0.5e-3
-    vcm[-210] -= 3.0e-3
+    vcm[5] -= 3.0e-3
     time, ph1, columns = clocked(periods, [(v, v) for v in (src, vout, vcm, o2)])
     write(HERE / "post" / "carrier.txt",
           ["time", "v(ph1)", "v(src)", "v(vout)", "v(vcm)", "v(o2)"], [time, ph1, *columns])

@@ -1,0 +1,41 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix we made.
+
+## UGA
+
+**Follower gain above 1.000.** With the mirror at the folding stage, the mirror current changed threefold with the input level, and the NMOS cascodes (gm/gds of about 35) passed that asymmetry to the pair drains. The follower gain reached 1.013. We added current switches on each tail, so a pair that leaves its common-mode range hands its current to them and the summing currents no longer depend on the level.
+
+**Cascode mismatch left unchopped.** With the output chopper at the folding nodes, the cascodes' mismatch stayed outside the chopper. The chopper now swaps the cascode drains.
+
+**Cascodes in triode at typical and fast_hot.** The cascode bias diodes were too narrow and left 40 to 190 mV too little headroom. We widened them and raised the mirror VGS. The NMOS side is still marginal at fast_hot.
+
+**Input chopper loading inp.** The first chopper gates added about 40 fF that the follower does not bootstrap. They are now 0.3/0.4 and 0.6/0.4 um.
+
+**Gain above 1.000 under mismatch.** In nine seeds at slow_cold, the mean of the two chop states exceeded 1.000 at some level by 0.00007 to 0.0016. Chopping cancels the pair-to-pair step only to first order, and the two chop states take over at levels about one offset apart. This is open and stands on the pending list.
+
+## VCM buffer
+
+**Phase margin of 37 degrees** with the 38 pF switched load. We added 2 pF Miller capacitors and the full output stage, which gives 59 to 64 degrees.
+
+## Bias
+
+**Mirror ratio.** One 10 um output device copying a 2 um reference gave 7.3 times the current instead of 5, because narrow devices have another threshold in weak inversion. We repeat unit fingers now.
+
+**Output compliance.** Plain 4 um NMOS outputs moved by 9% between 0.3 and 0.9 V at the pin, an Early voltage of about 3 V. Self-cascode units (2/4 under 12/2) hold within 1%.
+
+**Slow start.** Without the start-up circuit the core still started at typical and fast from supply coupling, but took 94 us on the fast ramp at slow_cold. With the start-up it takes 1.3 us. The planted fault startup_kick_gate keeps this case.
+
+## Test multiplexer
+
+**Test-mode phase margin of 44 to 47 degrees** near the rails at slow_cold, with local feedback alone (1 pF and 100 kohm) and a two-unit force gate, because near the rails the gate is strong enough that the 10 pF load loads the UGA output. A 5.2 kohm rppd in series with the force gate raised the margin above 66 degrees with a stand-in amplifier.
+
+## Whole filter
+
+**No operating point at full supply.** The operating point of the whole chip at 1.2 V failed in gmin and source stepping. The benches now ramp VDD from 0 over 2 us, which is also a start-up test of every block.
+
+**Long start-up ringing.** From power-up the input nodes held arbitrary charge, and VOUT rang between 0.16 and 0.87 V, decaying with the filter's 162 us time constant. The test control now has a clear output, high during reset and until the synchroniser holds TSEL, which holds both VCM phases and the PH2 signal phase on. That puts every plate and both input nodes at VCM without touching VIN, so the filter starts from rest.
+
+**Simulation time.** The first whole-filter run took 2.8 s of CPU for each microsecond, so a 1.5 ms transient would take 70 minutes. The PSP devices dominate, and the test control's eleven registers were 45% of the transistors. We cut the registers to seven by decoding the outputs from the synchroniser, shortened every filter transient to 0.56 ms or less, and fit the decaying start-up mode together with the carrier instead of waiting for it to die out.
+
+**Time step too small in the standard cells.** The kit's flip-flop netlists carry no wiring capacitance, and ngspice stopped with 'timestep too small' at PH2 edges in about one run of three when the test control ran alone. We have not met it in the whole filter since the supply ramp, and the kit cells' extracted netlists (signoff extract) ran the same test control through 1 ms without it.
