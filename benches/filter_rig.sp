@@ -12,6 +12,9 @@ vph1 ph1_host 0 pulse(0 {vdd} {start} {edge} {edge} {phase-edge} {period})
 vph2 ph2_host 0 pulse(0 {vdd} {start+period/2} {edge} {edge} {phase-edge} {period})
 rph1 ph1_host ph1 50
 rph2 ph2_host ph2 50
+* pad, ESD and wiring of each clock pin
+cph1 ph1 0 1p
+cph2 ph2 0 1p
 
 * reset released after three periods
 vreset reset_host 0 pwl(0 0 15u 0 15.004u {vdd})

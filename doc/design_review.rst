@@ -66,8 +66,9 @@ stands on the pending list in signoff/pending.
      - With TSEL = 01 at slow_cold, a 20 kohm force gate and TESTOUT's 10 pF add a pole at 0.8 MHz, and the
        phase margin falls to 16 to 28 degrees.
      - Blocks the stability row.
-     - The force gate is sized near 2 kohm at its weakest level, with local feedback in test mode.
-     - The test-mode loop in uga_loop, at every corner.
+     - Two tg units and a 5.2 kohm rppd form the force path, and a 1 pF MIM from the output to the inverting
+       input with a 100 kohm rppd in the sense path closes the loop locally at high frequency.
+     - The test-mode loop of UGA1 in uga_loop at TESTIN of 0.15 V, VDD/2 and VDD - 0.15 V, at every corner.
    * - 8
      - A UGA1 reading that just meets the 0.2% test gain row mispredicts f0 by 4.8% and Q by 9.5%, and
        parasitic spread does not show in DC readings.

@@ -2,6 +2,7 @@
 .include cda1.sp
 .include cda2.sp
 .include wires.sp
+.include ../build/tctl/tctl.sp
 
 .subckt docub vin vout testin testout ph1 ph2 tsel0 tsel1 rst_n vdd vss
 xtctl ph2 rst_n tsel0 tsel1 chop run test1 test2 observe clear vdd vss tctl

@@ -38,4 +38,4 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Simulation time.** The first whole-filter run took 2.8 s of CPU for each microsecond, so a 1.5 ms transient would take 70 minutes. The PSP devices dominate, and the test control's eleven registers were 45% of the transistors. We cut the registers to seven by decoding the outputs from the synchroniser, shortened every filter transient to 0.56 ms or less, and fit the decaying start-up mode together with the carrier instead of waiting for it to die out.
 
-**Time step too small in the standard cells.** The kit's flip-flop netlists carry no wiring capacitance, and ngspice stopped with 'timestep too small' at PH2 edges in about one run of three when the test control ran alone. We have not met it in the whole filter since the supply ramp, and the kit cells' extracted netlists (signoff extract) ran the same test control through 1 ms without it.
+**Time step too small in the standard cells.** The kit's plain netlists of the standard cells carry no capacitance on the inner nodes of the flip-flops, and ngspice stopped with 'timestep too small' at a phase edge in every whole-filter run longer than about 0.15 ms (power, carrier, ring and testmode at typical). The test control's gate netlist is now .included by the top level, so its kit cells are the benches' own cells, and each runs from its extracted layout (parasitics = "c"). The power bench then ran through the edge where it had stopped. The clock pins also carry 1 pF of pad and wiring in the benches.
