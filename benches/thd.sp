@@ -7,7 +7,7 @@ bsource src 0 v = {vdd/2} + 0.4*sin(6.283185307*10k*time)
 
 .control
 save v(ph1) v(src) v(vout)
-tran 100n 0.56m 0 250n
+tran 100n 0.36m 0 250n
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt v(ph1) v(src) v(vout)

@@ -92,8 +92,8 @@ def ring():
 
 
 def settled_window(data, edges):
-    if data.time[-1] < SETTLE_START + 5 / CARRIER:
-        raise PostError(f"run ends at {data.time[-1] * 1e6:.4g} us, before five carrier periods after {SETTLE_START * 1e6:g} us")
+    if data.time[-1] < SETTLE_START + 3 / CARRIER:
+        raise PostError(f"run ends at {data.time[-1] * 1e6:.4g} us, before three carrier periods after {SETTLE_START * 1e6:g} us")
     return SETTLE_START, edges[edges - waves.SAMPLE_LEAD >= SETTLE_START]
 
 

@@ -241,12 +241,12 @@ def test_missing_tsel_segment_fails(tmp_path, monkeypatch, capsys):
 
 def test_short_carrier_run_fails(tmp_path, monkeypatch, capsys):
     data = waves.read(CASES / "post" / "carrier.txt")
-    keep = data.time < 0.5e-3
+    keep = data.time < 0.3e-3
     write_waves(tmp_path / "carrier.txt", data.names, [data[name][keep] for name in data.names])
     code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
     assert code != 0
     assert output.out == ""
-    assert "before five carrier periods" in output.err
+    assert "before three carrier periods" in output.err
 
 
 def test_wrong_clock_rate_fails(tmp_path, monkeypatch, capsys):
