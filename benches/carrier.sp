@@ -3,7 +3,7 @@ Docub carrier bench
 .include filter_idle_pins.sp
 
 * 0.6 Vpp carrier about mid-supply. The measurement fits the decaying start-up mode with it.
-bsource src 0 v = {vdd/2} + 0.3*sin(6.283185307*10k*time)
+bsource src 0 v = v(vdd)/2 + 0.3*sin(6.283185307*10k*time)*v(vdd)/{vdd}
 
 .control
 save v(ph1) v(src) v(vout) v(xdut.vcm) v(xdut.o2) v(xdut.x1) v(xdut.x2)

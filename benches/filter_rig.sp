@@ -3,8 +3,9 @@
 .param vdd=1.2
 .param period=5u phase=2.3u edge=4n start=1u
 
-* supply ramps up, since the operating point of the whole chip at full supply does not converge
-vdd vdd 0 pwl(0 0 2u {vdd})
+* supply ramps up, since the operating point of the whole chip at full supply does not converge,
+* and it settles before the first clock edge at 1 us
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
 
 * non-overlapping phases, 0.2 us gaps, through 50 ohm host drivers

@@ -3,7 +3,7 @@ Docub linearity bench
 .include filter_idle_pins.sp
 
 * 0.8 Vpp carrier, fitted with the start-up mode as in the carrier bench
-bsource src 0 v = {vdd/2} + 0.4*sin(6.283185307*10k*time)
+bsource src 0 v = v(vdd)/2 + 0.4*sin(6.283185307*10k*time)*v(vdd)/{vdd}
 
 .control
 save v(ph1) v(src) v(vout)
