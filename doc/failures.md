@@ -38,4 +38,4 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Simulation time.** The first whole-filter run took 2.8 s of CPU for each microsecond, so a 1.5 ms transient would take 70 minutes. The PSP devices dominate, and the test control's eleven registers were 45% of the transistors. We cut the registers to seven by decoding the outputs from the synchroniser, shortened every filter transient to 0.42 ms or less, and fit the decaying start-up mode together with the carrier instead of waiting for it to die out.
 
-**Time step too small.** ngspice stops whole-filter transients with 'timestep too small' at a phase edge. First it struck in every run longer than about 0.15 ms at typical, with the kit's plain standard-cell netlists, which carry no capacitance on the flip-flops' inner nodes. The test control's gate netlist is now .included by the top level, so its kit cells are the benches' own cells and run from their extracted layout (parasitics = "c"), and abstol is 1e-13 instead of 1e-12. A bench input above the ramping supply caused some of the early stops, so the supply now ramps in 0.5 us, before the first clock edge, and every bench input follows it. The stops remain at fast_hot (20.8 us, the PH2 edge where the filter leaves its parked state) and at slow_cold (38 and 101 us), so those corners' whole-filter rows are unmeasured and stand on the pending list. Among the tolerances we tried on a 30 us run at slow_cold, chgtol = 1e-16 also ran clean but took 2.5 times the time points, and gmin = 1e-10 ran clean, but by our estimate it leaks the floating input nodes by about 0.1% a phase, enough to move Q by about 10%, so we left it out.
+**Time step too small.** ngspice stops whole-filter transients with 'timestep too small' at a phase edge. First it struck in every run longer than about 0.15 ms at typical, with the kit's plain standard-cell netlists, which carry no capacitance on the flip-flops' inner nodes. The test control's gate netlist is now .included by the top level, so its kit cells are the benches' own cells and run from their extracted layout (parasitics = "c"), and abstol is 1e-13 instead of 1e-12. A bench input above the ramping supply caused some of the early stops, so the supply now ramps in 0.5 us, before the first clock edge, and every bench input follows it. The stops remain at fast_hot (20.8 us, the PH2 edge where the filter leaves its parked state) and at slow_cold (38 and 101 us), so those corners' whole-filter rows are unmeasured and stand on the pending list. Among the tolerances we tried on a 30 us run at slow_cold, chgtol = 1e-16 also ran clean but took 2.5 times the time points, and gmin = 1e-10 ran clean, but by our estimate it leaks the floating input nodes by about 0.1% a phase, enough to move Q by about 10%, so we left it out. On the fast_hot stop at 20.8 us, run to 25 us, chgtol = 1e-15 and 1e-16 ran clean (2041 and 3168 time points), while vntol = 1e-7 did not. chgtol = 1e-15 is the next thing to try in the configuration; it has not been run on the whole sign-off.
