@@ -61,6 +61,8 @@ while k < 7
   echo cin_ff = $&value
   let k = k + 1
 end
+let mean = mean(cin)
+echo cin_mean_ff = $&mean
 let spread = maximum(cin) - minimum(cin)
 echo cin_spread_ff = $&spread
 .endc

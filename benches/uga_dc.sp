@@ -24,32 +24,44 @@ Xload out vss cap_cmim w=36.5u l=36.5u
 
 .control
 set num_threads=1
+let bottom = 0.15
 let top = vdd_level - 0.15
 let middle = vdd_level / 2
+
+* 10 mV steps or just under, so that the sweep ends on VDD - 0.15 V itself
+let intervals = ceil((top - bottom) / 0.01 - 1e-6)
+let level_step = (top - bottom) / intervals
 
 * chop high, then chop low
 alter vchop dc=$&vdd_level
 alter vin dc=$&middle
 op
-dc vin 0.15 $&top 0.025
+dc vin $&bottom $&top $&level_step
 alter vchop dc=0
 op
-dc vin 0.15 $&top 0.025
+dc vin $&bottom $&top $&level_step
 
-* central slopes over 50 mV
 let offset_high = (op1.v(out) - op1.v(inp)) * 1000
 let offset_low = (op2.v(out) - op2.v(inp)) * 1000
+let level = dc1.v(source)
 let in_level = dc1.v(inp)
 let out_high = dc1.v(out)
 let out_low = dc2.v(out)
 let points = length(out_low)
-let k = 1
+let last_error = abs(level[points - 1] - top)
+if last_error > 1e-9
+  echo sweep ends at $&level[points - 1] V, not at $&top V, so no gain is judged
+  quit 1
+end
+
+* slope between every pair of adjacent levels
+let k = 0
 let gain_high_min = 10
 let gain_low_min = 10
 while k < points - 1
-  let step = in_level[k+1] - in_level[k-1]
-  let gain_high = (out_high[k+1] - out_high[k-1]) / step
-  let gain_low = (out_low[k+1] - out_low[k-1]) / step
+  let step = in_level[k+1] - in_level[k]
+  let gain_high = (out_high[k+1] - out_high[k]) / step
+  let gain_low = (out_low[k+1] - out_low[k]) / step
   let gain_mean = (gain_high + gain_low) / 2
   if gain_high < gain_high_min
     let gain_high_min = gain_high
@@ -58,7 +70,7 @@ while k < points - 1
     let gain_low_min = gain_low
   end
   echo gain = $&gain_mean
-  let k = k + 2
+  let k = k + 1
 end
 
 let residual = (offset_high + offset_low) / 2
@@ -66,5 +78,6 @@ echo offset_mv = $&offset_high
 echo residual_offset_mv = $&residual
 echo gain_high_min = $&gain_high_min
 echo gain_low_min = $&gain_low_min
+echo gain_points = $&points
 .endc
 .end

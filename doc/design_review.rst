@@ -105,3 +105,74 @@ stands on the pending list in signoff/pending.
      - bias_start takes its reference current from a separately solved running state at the same corner, and
        reads the whole run as its start-up time unless the current after each ramp is within 10% of it.
      - bias_start at every corner, and the planted fault that disconnects the start-up.
+
+Review of the first transistor landing
+======================================
+
+The first landing had every block on transistors and every bench, but peaked at 1.287 at typical. It was
+reviewed by reading its netlists, benches and measurement code, by a clean-clone CI run and by short runs at
+typical. The cases below carry on the numbering of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At typical, x1 jumps by 64 mV when the PH2 switches open and by 30 mV when the PH1 switches open. The
+       channel charge that a gate leaves on a floating UGA input depends on the level, with a slope of about
+       7 fF/V a unit near VCM. In the charge model, 3 fF/V on every unit that opens onto x1 or x2 gives
+       Q = 6.5 and a gain of 1.26 to 1.29, close to the 1.287 read. The solver did not see it.
+     - Blocks f0, Q, the carrier gain, THD and the VOUT offset.
+     - Each phase ends in three steps on lines of their own (VCM switches and the Cs1 and Cs2 bottom switches,
+       then the gates between an input node and a capacitor top, then the other signal switches). The tops
+       of Co2, C5 and C6 are one net joined to x2 by one small gate. What is left is measured per node and
+       phase end and enters the solver as a fixed charge and a slope.
+     - The switch_charge bench at every corner with its budget rows, the solver's tests with switch charge in
+       an independent charge-level simulation, and the carrier and ring at every corner.
+   * - 14
+     - The ring post took the step where VIN first moved by half its largest change, which with the ramped
+       supply is 0.4 us. An ideal bilinear filter driven the same way fails the fit with a residual of 0.40.
+     - f0 and Q cannot be measured.
+     - The step is taken from the largest jump between consecutive PH1 samples of VIN once the filter runs.
+     - The ring post's test on a case with the supply ramp and the parked stretch, and the ring at typical.
+   * - 15
+     - The chopper flipped 1 ns after PH2 fell, 14 ns before the PH2 switches opened, so Cs1 and Cs2 caught
+       part of the new chop state's offset step.
+     - Chopped offsets leak into the filter.
+     - The chopper is latched through PH2 and flips one delay after the last PH2 line has opened, inside the
+       gap and before PH1 rises.
+     - The edges bench at typical prints every line's edges and the chopper flip, and the README's edge table
+       comes from it.
+   * - 16
+     - uga_settle stepped UGA2 in PH1 behind static switches with an ideal VCM, in one chop state. The
+       hardest case, UGA1 in PH2 with C3 between x1 and o1, was not benched.
+     - The settling row was not shown where it is hardest.
+     - uga_settle steps UGA1 and UGA2 in PH2 inside their own sections, with phdrv, vcmbuf and the bias cell,
+       judged across the capacitor that carries the charge, in both chop states.
+     - uga_settle at slow_cold.
+   * - 17
+     - The UGA input capacitance is about 40 fF and changes with level, against a 10 fF budget. An 8 fF
+       spread at x2 is 3.4% in Q.
+     - f0 and Q spread with the swing and the corner.
+     - The solver takes the level average. Cutting the pair area or bootstrapping it is left to the UGA's
+       next revision.
+     - uga_cin at every corner with its spread row, printed beside the switch-charge terms.
+   * - 18
+     - The UGA's slope sits at the top of the gain window, so every one of the 800 mismatch samples has some
+       level above 1.000.
+     - The gain row fails in every mismatch sample.
+     - Belongs to the corners and mismatch work, which must cut the slope's level dependence under mismatch
+       and centre it in the window.
+     - uga_dc as locked, which now steps by 10 mV to exactly VDD - 0.15 V and judges every adjacent slope.
+       The row stays pending until that work.
+   * - 19
+     - Whole-filter transients stopped with 'timestep too small' at fast_hot and slow_cold, and cost 3.6 s
+       of CPU per simulated microsecond.
+     - No corner of the filter was judged, and CI would pass 30 minutes.
+     - The causes found and the settings chosen are in the record of design failures, section Whole filter.
+     - The CI run's time, and every filter bench ending at every corner.

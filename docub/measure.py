@@ -100,6 +100,22 @@ def ring_fit(samples, fs, max_residual=0.05):
                    float(radius), float(angle), float(relative))
 
 
+# Input step
+
+def step_index(samples, min_step=1e-3, max_other=0.1):
+    """Index of the first sample after the one largest jump between consecutive samples."""
+    y = _samples(samples, "step samples", 3)
+    jumps = np.abs(np.diff(y))
+    index = int(np.argmax(jumps))
+    if jumps[index] < min_step:
+        raise MeasurementError(f"largest jump {jumps[index]:.3g} is below {min_step:g}, no step")
+    others = np.delete(jumps, index)
+    if np.max(others) > max_other * jumps[index]:
+        raise MeasurementError(
+            f"a second jump of {np.max(others):.3g} beside the step of {jumps[index]:.3g}")
+    return index + 1
+
+
 # Carrier and harmonics
 
 def _whole_periods(y, fs, f_carrier):

@@ -14,11 +14,19 @@ CARRIER = 10e3
 PHASE_OFFSET = 2.5e-6
 CHOP_PERIOD = 10e-6
 LAST_WINDOW = 1.0e-3
-# The filter runs from about 21 us. Carrier figures use the samples after this time, fitted
-# together with the decaying start-up mode.
+# The filter leaves its parked state at the PH2 edge near 20.8 us
+RUN_START = 21e-6
+# Carrier figures use the samples after this time, fitted together with the decaying
+# start-up mode.
 SETTLE_START = 50e-6
 POLE_START = (0.969561, 0.313040)
-FILTER_SKIP = 0.1e-3
+# The regression needs no steady state, only two carrier periods of samples from the
+# running filter.
+FILTER_START = 25e-6
+FILTER_SPAN = 2 / CARRIER
+LEVEL_COUNT = 5
+# TESTIN levels span x1's swing, 0.3 to 0.9 V at 1.2 V
+LEVEL_SPAN = 0.45
 OBSERVE_WINDOW = 10e-6
 LEVEL_TOLERANCE = 5e-3
 TSEL_GLITCH = 1e-6
@@ -80,12 +88,14 @@ def ring():
     time, vin = data.time, data["v(vin)"]
     edges = clock_edges(data)
 
-    change = np.abs(vin - vin[0])
-    if np.max(change) < 1e-3:
-        raise PostError("v(vin) has no step")
-    step = time[np.argmax(change > np.max(change) / 2)]
+    # VIN rises with the supply and the filter is parked until it runs, so the step is the
+    # largest jump between the PH1 samples of VIN taken once the filter runs.
+    running = edges[edges - waves.SAMPLE_LEAD >= RUN_START]
+    if running.size < 2:
+        raise PostError(f"fewer than two PH1 edges after {RUN_START * 1e6:g} us")
+    first = measure.step_index(waves.sample_before(time, vin, running))
 
-    after = edges[edges - waves.SAMPLE_LEAD > step][RING_SKIP:]
+    after = running[first + RING_SKIP:]
     samples = waves.sample_before(time, data["v(vout)"], after)
     fit = measure.ring_fit(samples, SAMPLE_RATE)
     return [("f0_khz", fit.f0 / 1e3), ("q", fit.q), ("ring_samples", samples.size)]
@@ -158,11 +168,14 @@ def tsel_segments(data):
 
 def filter_gains(data, edges, start, stop):
     time = data.time
-    index = np.nonzero((edges - waves.SAMPLE_LEAD >= start + FILTER_SKIP)
+    index = np.nonzero((edges - waves.SAMPLE_LEAD >= max(start, FILTER_START))
                        & (edges + PHASE_OFFSET <= stop))[0]
     if index.size < 4:
         raise PostError(f"only {index.size} clock periods in the running segment")
     ph1, ph2 = edges[index], edges[index] + PHASE_OFFSET
+    if ph2[-1] - ph1[0] < FILTER_SPAN:
+        raise PostError(f"running filter sampled over {(ph2[-1] - ph1[0]) * 1e6:.4g} us, "
+                        f"less than {FILTER_SPAN * 1e6:g} us")
 
     # The chopper flips at each PH2 end, so both samples of one period share a state.
     chop = np.concatenate([index % 2, index % 2])
@@ -178,6 +191,7 @@ def filter_gains(data, edges, start, stop):
 
 def levels(data, start, stop):
     time, testin = data.time, data["v(testin)"]
+    supply = waves.clock_high(data["v(ph1)"])
     inside = np.nonzero((time >= start) & (time <= stop))[0]
     plateaus, first = [], inside[0]
     for i in inside[1:]:
@@ -186,7 +200,8 @@ def levels(data, start, stop):
             first = i
     plateaus.append((first, inside[-1]))
 
-    average = 2 * CHOP_PERIOD
+    # Each level is averaged over the last whole chop period of its plateau.
+    average = CHOP_PERIOD
     inputs, outputs = [], []
     for first, last in plateaus:
         if time[last] - time[first] < average:
@@ -194,8 +209,12 @@ def levels(data, start, stop):
         end = time[last]
         inputs.append(time_average(time, testin, end - average, end))
         outputs.append(time_average(time, data["v(testout)"], end - average, end))
-    if len(inputs) < 3:
-        raise PostError(f"{len(inputs)} TESTIN levels of at least {average * 1e6:g} us, 3 needed")
+    if len(inputs) < LEVEL_COUNT:
+        raise PostError(f"{len(inputs)} TESTIN levels of at least {average * 1e6:g} us, "
+                        f"{LEVEL_COUNT} needed")
+    if max(inputs) - min(inputs) < LEVEL_SPAN * supply:
+        raise PostError(f"TESTIN levels span {max(inputs) - min(inputs):.3g} V, less than "
+                        f"{LEVEL_SPAN:g} of the {supply:.3g} V supply")
     return np.array(inputs), np.array(outputs)
 
 
@@ -222,10 +241,58 @@ def testmode():
     return figures
 
 
+SETTLE_TOLERANCE = 1e-3
+SETTLE_MIN_STEP = 0.4
+SETTLE_TAIL = 0.1
+
+
 def settle():
-    data = load("settle", "v(in)", "v(load)")
-    times = measure.settling_time(data.time, data["v(in)"], data["v(load)"])
-    return [("settle_us", 1e6 * value) for value in times]
+    data = load("settle", "v(ph2)", "c3", "v(o1)", "c5", "v(o2)")
+    time, clock = data.time, data["v(ph2)"]
+    level = waves.clock_high(clock) / 2
+    rises = waves.falling_edges(time, -clock, -level)
+    falls = waves.falling_edges(time, clock, level)
+
+    # PH2 windows from each rising edge to the falling edge that follows it
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            windows.append((rise, later[0]))
+    if len(windows) < 3:
+        raise PostError(f"only {len(windows)} whole PH2 windows")
+
+    figures = []
+    for capacitor, output in (("c3", "v(o1)"), ("c5", "v(o2)")):
+        ends = waves.sample_before(time, data[output], np.array([fall for _, fall in windows]))
+        count = 0
+        for i in range(1, len(windows)):
+            step = ends[i] - ends[i - 1]
+            if abs(step) < SETTLE_MIN_STEP:
+                continue
+            rise, fall = windows[i]
+            inside = (time >= rise) & (time <= fall - waves.SAMPLE_LEAD)
+            t, v = time[inside], data[capacitor][inside]
+            if t.size < 10:
+                raise PostError(f"too few samples of {capacitor} in the PH2 window at {rise * 1e6:.4g} us")
+            band = SETTLE_TOLERANCE * abs(step)
+            error = np.abs(v - v[-1]) - band
+
+            # The last tenth of the window must already sit inside the band.
+            tail = t >= t[-1] - SETTLE_TAIL * (t[-1] - t[0])
+            if np.any(error[tail] > 0):
+                raise PostError(f"{capacitor} not settled by the end of the PH2 window at {rise * 1e6:.4g} us")
+            outside = np.nonzero(error > 0)[0]
+            if outside.size == 0:
+                entry = t[0]
+            else:
+                j = outside[-1]
+                entry = t[j] + error[j] / (error[j] - error[j + 1]) * (t[j + 1] - t[j])
+            figures.append(("settle_us", 1e6 * (entry - rise)))
+            count += 1
+        if count < 2:
+            raise PostError(f"{output} steps by {SETTLE_MIN_STEP:g} V or more in only {count} PH2 windows")
+    return figures
 
 
 BENCHES = {"ring": ring, "carrier": carrier, "thd": thd, "testmode": testmode, "settle": settle}

@@ -14,6 +14,9 @@ BOLTZMANN = 1.380649e-23
 CAPACITORS = ("c1", "cs1", "co1", "c3", "c4", "cs2", "co2", "c5", "c6")
 SECTIONS = {"caps1": ("c1", "cs1", "co1", "c3"), "caps2": ("c4", "cs2", "co2", "c5", "c6")}
 FLOATING = ("x1", "x2")
+# Phase ends of the switch-charge terms, named by the phase that ends
+PHASE_ENDS = {"ph1": "even", "ph2": "odd"}
+OUTPUTS = {"x1": "o1", "x2": "o2"}
 
 # Switching table: (top net, bottom net) in the even phase PH1 and the odd phase PH2
 SWITCHING = {
@@ -106,10 +109,18 @@ def section_coefficients(caps, gains=(1.0, 1.0)):
 
 @dataclasses.dataclass
 class Parasitics:
-    """Capacitance to ground in farads: fixed on each UGA input node, and riding on each capacitor's top plate."""
+    """Capacitance to ground in farads: fixed on each UGA input node, and riding on each capacitor's top plate.
+
+    Switch charge is keyed by (input node, phase end), with the phase end "ph1" or "ph2". The charge left on the
+    node's island for the next phase is charge_fixed + charge_slope (v - VCM), in coulombs and farads, with v the
+    node's level at the end of that phase. A slope keyed (input node, phase end, output) follows that output's
+    level instead, for a plate held there (C3's top at o2 at the end of PH1).
+    """
 
     node: dict = dataclasses.field(default_factory=lambda: {"x1": 0.0, "x2": 0.0})
     top: dict = dataclasses.field(default_factory=dict)
+    charge_fixed: dict = dataclasses.field(default_factory=dict)
+    charge_slope: dict = dataclasses.field(default_factory=dict)
 
     def check(self):
         for where, value in [*self.node.items(), *self.top.items()]:
@@ -117,11 +128,48 @@ class Parasitics:
                 raise SizingError(f"the parasitic at {where} must be a capacitance of zero or more, not {value!r}")
         if unknown := set(self.node) - set(FLOATING) or set(self.top) - set(CAPACITORS):
             raise SizingError(f"parasitics at unknown places: {sorted(unknown)}")
+        for kind, terms, sizes in (("fixed switch charge", self.charge_fixed, (2,)),
+                                   ("switch-charge slope", self.charge_slope, (2, 3))):
+            for key, value in terms.items():
+                if not (isinstance(key, tuple) and len(key) in sizes and key[0] in FLOATING and key[1] in PHASE_ENDS
+                        and (len(key) == 2 or key[2] in (*FLOATING, *OUTPUTS.values()))):
+                    raise SizingError(f"a {kind} at {key!r} is not at an input node (x1, x2) and a phase end "
+                                      f"(ph1, ph2)")
+                if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                    raise SizingError(f"the {kind} at {key[0]} at the end of {key[1]} must be a finite number, "
+                                      f"not {value!r}")
+
+    def switch_charge(self, node, phase):
+        """(fixed, {level net: slope}) that the switches leave on the node's island as the circuit enters this
+        phase."""
+        ended = "ph1" if phase == "odd" else "ph2"
+        slopes = {}
+        for key, value in self.charge_slope.items():
+            if key[:2] == (node, ended):
+                level = key[2] if len(key) == 3 else node
+                slopes[level] = slopes.get(level, 0.0) + value
+        return self.charge_fixed.get((node, ended), 0.0), slopes
 
     def at_node(self, node, phase):
         """What the input node sees in one phase: its own part and the top plates switched onto it."""
         return self.node.get(node, 0.0) + sum(self.top.get(name, 0.0) for name, table in SWITCHING.items()
                                               if table[phase][0] == node)
+
+
+def switch_charge_terms():
+    """(node, phase end) for each input node and phase end, and (node, phase end, output) where a plate that
+    joins the node in the next phase was held at the other section's output, so that its share of the
+    charge follows that output's level rather than the node's."""
+    terms = []
+    for node in FLOATING:
+        for end, phase in PHASE_ENDS.items():
+            terms.append((node, end))
+            following = "odd" if phase == "even" else "even"
+            for name, table in SWITCHING.items():
+                held = table[phase][0]
+                if table[following][0] == node and held in OUTPUTS.values() and held != OUTPUTS[node]:
+                    terms.append((node, end, held))
+    return tuple(dict.fromkeys(terms))
 
 
 def _net_rows(gains):
@@ -145,7 +193,8 @@ def _plate_charges(caps, parasitics, phase, nets):
 def phase_matrices(caps, parasitics, gains, phase):
     """Charge conservation on x1 and x2 as the circuit enters this phase from the other one.
 
-    Returns (L, R): L (x1, x2, vin)_new = R (x1, x2, vin)_old + injected charge.
+    Returns (L, R): L (x1, x2, vin)_new = R (x1, x2, vin)_old + injected charge. The switch charge left at the
+    end of the other phase adds its slope to R, and fixed_charge() gives its fixed part.
     """
     other = "odd" if phase == "even" else "even"
     nets = _net_rows(gains)
@@ -155,11 +204,18 @@ def phase_matrices(caps, parasitics, gains, phase):
         fixed = parasitics.node.get(node, 0.0) * nets[node]
         left[row] += fixed
         right[row] += fixed
+        for level, slope in parasitics.switch_charge(node, phase)[1].items():
+            right[row] += slope * nets[level]
         for (name, plate), charge in new.items():
             if SWITCHING[name][phase][0 if plate == "top" else 1] == node:
                 left[row] += charge
                 right[row] += old[(name, plate)]
     return left, right
+
+
+def fixed_charge(parasitics, phase):
+    """Fixed switch charge on the islands of x1 and x2 as the circuit enters this phase."""
+    return np.array([parasitics.switch_charge(node, phase)[0] for node in FLOATING])
 
 
 @dataclasses.dataclass
@@ -172,10 +228,26 @@ class Model:
     odd: tuple
     even: tuple
     gains: tuple
+    constant: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(2))
 
     @property
     def poles(self):
         return np.linalg.eigvals(self.a)
+
+    def f0_q(self, fs):
+        """f0 and Q of the pole pair, read as the ring fit reads a damped mode: the natural frequency of
+        s = fs ln z, and Q = |s| / (2 sigma)."""
+        pole = self.poles[np.argmax(np.abs(np.imag(self.poles)))]
+        if abs(pole.imag) == 0:
+            raise SizingError("the poles are real, so the design does not ring")
+        s = np.log(pole) * fs
+        return abs(s) / (2 * math.pi), abs(s) / (-2 * s.real)
+
+    @property
+    def offset(self):
+        """VOUT less VCM at the end of PH1 in the steady state with VIN at VCM, from the fixed switch charge."""
+        x = np.linalg.solve(np.eye(2) - self.a, self.constant)
+        return self.gains[0] * x[0]
 
     def coefficients(self):
         """(b0, b1, b2, a1, a2) of H(z) = (b0 + b1 z^-1 + b2 z^-2) / (1 - a1 z^-1 + a2 z^-2)."""
@@ -207,7 +279,40 @@ def charge_model(caps, parasitics=None, gains=(1.0, 1.0)):
     even_state, even_before, even_now = solve(*even)
     if np.any(odd_now) or np.any(even_before):
         raise SizingError("VIN reaches the input nodes in the odd phase, which the single-rate model does not cover")
-    return Model(even_state @ odd_state, even_now, even_state @ odd_before, odd, even, tuple(gains))
+    odd_constant = np.linalg.solve(odd[0][:, :2], fixed_charge(parasitics, "odd"))
+    even_constant = np.linalg.solve(even[0][:, :2], fixed_charge(parasitics, "even"))
+    return Model(even_state @ odd_state, even_now, even_state @ odd_before, odd, even, tuple(gains),
+                 even_state @ odd_constant + even_constant)
+
+
+def _with_slope(parasitics, key, slope):
+    slopes = dict(parasitics.charge_slope)
+    slopes[key] = slope
+    return dataclasses.replace(parasitics, charge_slope=slopes)
+
+
+def sensitivities(caps, parasitics, gains, fs, step=0.01e-15):
+    """{term: (f0 %, Q % per fF/V of slope, VOUT mV per fC of fixed charge)} about this design, for each term
+    of switch_charge_terms(). A term with an output's level has no fixed part of its own, and reads 0 there.
+
+    f0 and Q come from the poles (Model.f0_q), so they are what the ring fit reads for the same two poles.
+    """
+    found = {}
+    base = charge_model(caps, parasitics, gains)
+    f0, q = base.f0_q(fs)
+    for key in switch_charge_terms():
+        slope = parasitics.charge_slope.get(key, 0.0)
+        up = charge_model(caps, _with_slope(parasitics, key, slope + step), gains).f0_q(fs)
+        down = charge_model(caps, _with_slope(parasitics, key, slope - step), gains).f0_q(fs)
+        per_ffv = 1e-15 / (2 * step)
+        offset = 0.0
+        if len(key) == 2:
+            fixed = dict(parasitics.charge_fixed)
+            fixed[key] = fixed.get(key, 0.0) + 1e-15
+            offset = 1e3 * (charge_model(caps, dataclasses.replace(parasitics, charge_fixed=fixed), gains).offset
+                            - base.offset)
+        found[key] = (100 * (up[0] - down[0]) / f0 * per_ffv, 100 * (up[1] - down[1]) / q * per_ffv, offset)
+    return found
 
 
 def output_noise(caps, parasitics=None, gains=(1.0, 1.0), temperature_c=27.0):
@@ -397,7 +502,7 @@ def write_netlist(sizing, cell, path, generator):
     Path(path).write_text("\n".join(lines))
 
 
-def write_record(sizing, sources, path, generator):
+def write_record(sizing, sources, path, generator, charge_sources=()):
     model = sizing.model()
     b0, b1, b2, a1, a2 = model.coefficients()
     ratios = section_coefficients(sizing.caps, sizing.gains)
@@ -416,6 +521,28 @@ def write_record(sizing, sources, path, generator):
     lines += ["", "| Input node | PH1 fF | PH2 fF |", "|---|---|---|"]
     lines += [f"| {node} | {sizing.parasitics.at_node(node, 'even') * 1e15:.2f} | "
               f"{sizing.parasitics.at_node(node, 'odd') * 1e15:.2f} |" for node in FLOATING]
+    lines += ["", "## Switch charge assumed", ""]
+    if charge_sources:
+        lines += ["The charge left on an input node's island for the next phase is the fixed part plus the slope "
+                  "times a level less VCM at the end of the phase. The level is the node's own, or the output at "
+                  "which a plate of the island was held.", "",
+                  "| Input node | Phase end | Level | Fixed fC | Slope fF/V | Source |", "|---|---|---|---|---|---|"]
+        lines += [f"| {node} | {end.upper()} | {level} | {fixed * 1e15:.3f} | {slope * 1e15:.3f} | {source} |"
+                  for node, end, level, fixed, slope, source in charge_sources]
+    else:
+        lines.append("No switch charge is assumed.")
+    f0, q = model.f0_q(sizing.target.fs)
+    lines += ["", "Sensitivities of the solved design, with f0 and Q read from the poles of the charge equations as "
+              "the ring fit reads one damped mode:", "",
+              "| Input node | Phase end | Level | f0 % per fF/V | Q % per fF/V | VOUT mV per fC |",
+              "|---|---|---|---|---|---|"]
+    for key, (df0, dq, dvout) in sensitivities(sizing.caps, sizing.parasitics, sizing.gains,
+                                               sizing.target.fs).items():
+        node, end, level = (*key, key[0]) if len(key) == 2 else key
+        offset = f"{dvout:+.4f}" if len(key) == 2 else f"as {node} at {end.upper()}"
+        lines.append(f"| {node} | {end.upper()} | {level} | {df0:+.4f} | {dq:+.4f} | {offset} |")
+    lines += ["", f"The poles give f0 = {f0 / 1e3:.4f} kHz and Q = {q:.4f}. The fixed parts give a VOUT offset of "
+              f"{model.offset * 1e3:+.3f} mV at the end of PH1 with VIN at VCM."]
     lines += ["", "## Capacitors", "", f"The unit is {sizing.unit * 1e15:.2f} fF and the total "
               f"{sizing.total * 1e12:.2f} pF, with m = {sizing.m:.4f}.", "",
               "| Capacitor | Solved fF | Units | Built fF |", "|---|---|---|---|"]
@@ -448,7 +575,26 @@ def read_request(path):
         entries = table["parasitic"]
     except KeyError as error:
         raise SizingError(f"{path} lacks {error}") from None
-    parasitics, sources = Parasitics({"x1": 0.0, "x2": 0.0}, {}), []
+    parasitics, sources, charge_sources = Parasitics({"x1": 0.0, "x2": 0.0}, {}), [], []
+    for entry in table.get("switch_charge", []):
+        where, end, fixed, slope = entry.get("at"), entry.get("end"), entry.get("q0_fc"), entry.get("slope_ffv")
+        level = entry.get("level", where)
+        if where not in FLOATING or end not in PHASE_ENDS:
+            raise SizingError(f"{path}: the switch charge {entry!r} is not at an input node (x1, x2) and a phase "
+                              f"end (ph1, ph2)")
+        if level not in (where, *(term[2] for term in switch_charge_terms() if term[:2] == (where, end) and
+                                   len(term) == 3)):
+            raise SizingError(f"{path}: the switch charge {entry!r} has a level that no plate of that island holds")
+        for value in (fixed, slope):
+            if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise SizingError(f"{path}: the switch charge {entry!r} needs q0_fc and slope_ffv as finite numbers")
+        if not entry.get("source"):
+            raise SizingError(f"{path}: the switch charge {entry!r} needs a source")
+        key = (where, end)
+        parasitics.charge_fixed[key] = parasitics.charge_fixed.get(key, 0.0) + fixed * 1e-15
+        key = key if level == where else (where, end, level)
+        parasitics.charge_slope[key] = parasitics.charge_slope.get(key, 0.0) + slope * 1e-15
+        charge_sources.append((where, end, level, fixed * 1e-15, slope * 1e-15, entry["source"]))
     for entry in entries:
         where, value = entry.get("at"), entry.get("ff")
         if not isinstance(value, (int, float)) or value < 0 or not entry.get("source"):
@@ -460,7 +606,7 @@ def read_request(path):
         else:
             raise SizingError(f"{path}: a parasitic at {where!r} is at neither x1, x2 nor a capacitor's top plate")
         sources.append((where, entry.get("part", ""), value * 1e-15, entry["source"]))
-    return target, parasitics, gains, noise["vrms"], noise["temperature_c"], sources
+    return target, parasitics, gains, noise["vrms"], noise["temperature_c"], sources, charge_sources
 
 
 def main(argv=None):
@@ -471,15 +617,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     generator = "python3 -m docub.solver " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
-        target, parasitics, gains, noise, temperature, sources = read_request(args.request)
+        target, parasitics, gains, noise, temperature, sources, charge_sources = read_request(args.request)
         sizing = solve(target, parasitics, gains, noise, temperature)
     except SizingError as error:
         print(f"solver: {error}", file=sys.stderr)
         return 1
     for cell in SECTIONS:
         write_netlist(sizing, cell, Path(args.netlists) / f"{cell}.sp", generator)
-    write_record(sizing, sources, args.record, generator)
-    print(f"unit {sizing.unit * 1e15:.2f} fF, total {sizing.total * 1e12:.2f} pF, noise {sizing.noise_vrms * 1e3:.3f} mV")
+    write_record(sizing, sources, args.record, generator, charge_sources)
+    print(f"unit {sizing.unit * 1e15:.2f} fF, total {sizing.total * 1e12:.2f} pF, noise {sizing.noise_vrms * 1e3:.3f} mV, "
+          f"VOUT offset {sizing.model().offset * 1e3:+.3f} mV")
     return 0
 
 

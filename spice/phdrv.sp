@@ -1,4 +1,4 @@
-* Phase drivers with advanced VCM phases
+* Phase drivers, three lines a phase, with the chopper retimed into the gap
 
 .subckt phdrv_inv in out vdd vss wn=0.3u wp=0.6u l=0.13u
 Xn out in vss vss sg13_lv_nmos w={wn} l={l} as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
@@ -12,45 +12,58 @@ Xpa out a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(w
 Xpb out b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
 .ends phdrv_nand
 
-.subckt phdrv_nand3 a b c out vdd vss wn=0.9u wp=0.6u
-Xna out a mid1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
-Xnb mid1 b mid2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
-Xnc mid2 c vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
-Xpa out a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
-Xpb out b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
-Xpc out c vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
-.ends phdrv_nand3
-
-* One phase. The VCM line follows the gated phase at once, and the signal line keeps its
-* falling edge back by an rppd and MIM delay, so the VCM switches open first. A low
-* hold_vcm_b or hold_signal_b holds that line on whatever the phase does.
-.subckt phdrv_phase ph run hold_vcm_b hold_signal_b p p_b pe pe_b vdd vss
-Xgate ph run gated_b vdd vss phdrv_nand
-
-* falling-edge delay, 73 kohm and 0.3 pF for 14 ns at typical
-Xr gated_b slow vss rppd w=0.5u l=140u b=0
+* Falling-edge delay of an active-high signal, given its complement. The rising edge of in_b
+* goes through the rppd and MIM line, so late stays high for the delay after in falls.
+* 73 kohm and 0.3 pF give about 14 ns at typical.
+.subckt phdrv_delay in_b late late_b vdd vss
+Xr in_b slow vss rppd w=0.5u l=140u b=0
 Xc slow vss cap_cmim w=14u l=14u
 * long to limit crowbar current on the slow ramp
 Xsq1 slow late vdd vss phdrv_inv wn=0.3u wp=0.6u l=0.5u
 Xsq2 late late_b vdd vss phdrv_inv
+.ends phdrv_delay
 
-* signal phase
-Xor gated_b late_b hold_signal_b sig vdd vss phdrv_nand3
-Xsig1 sig sig_b vdd vss phdrv_inv
-* 1.1 ns edges into 40 NMOS gates at typical
-Xsig2 sig_b p vdd vss phdrv_inv wn=0.4u wp=0.8u
-* twice as wide for 40 PMOS gates
-Xsig3 sig p_b vdd vss phdrv_inv wn=0.8u wp=1.6u
+* True and complement line of one switch group. The complement's final is driven through an
+* always-on gate that stands in for the true line's extra inverter, so that the two lines cross
+* mid-supply together. A node switch's dummy then forms its channel as the switch's channel
+* empties, at every level.
+.subckt phdrv_line on line line_b vdd vss wn=0.4u wp=0.8u
+Xpre on on_b vdd vss phdrv_inv
+Xpass_n on vdd on_d vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xpass_p on vss on_d vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u
+Xtrue on_b line vdd vss phdrv_inv wn={wn} wp={wp}
+* twice as wide for the PMOS gates
+Xcomp on_d line_b vdd vss phdrv_inv wn={2*wn} wp={2*wp}
+.ends phdrv_line
 
-* VCM phase
-Xvcm1 gated_b hold_vcm_b vcm vdd vss phdrv_nand
-Xvcm2 vcm vcm_b vdd vss phdrv_inv
-* same finals as the signal phase
-Xvcm3 vcm_b pe vdd vss phdrv_inv wn=0.4u wp=0.8u
-Xvcm4 vcm pe_b vdd vss phdrv_inv wn=0.8u wp=1.6u
+* One phase. All three lines close together as the phase starts. At its end the VCM line
+* opens first, the node line one delay later and the signal line one more delay later.
+* A low hold_b holds all three on, a low hold_vcm_b holds the VCM line alone.
+.subckt phdrv_phase ph run hold_b hold_vcm_b p p_b pn pn_b pe pe_b done_b vdd vss
+Xgate ph run gated_b vdd vss phdrv_nand
+Xsource gated_b hold_b source vdd vss phdrv_nand
+Xsource_b source source_b vdd vss phdrv_inv
+
+* VCM line
+Xvcm source_b hold_vcm_b vcm vdd vss phdrv_nand
+* 0.2 ns edges into up to 11 unit gates at typical. The node lines need them this fast, since
+* the half-size dummies cancel the switch charge best when the channel splits evenly.
+Xvcm_line vcm pe pe_b vdd vss phdrv_line
+
+* node line
+Xdelay1 source_b late1 late1_b vdd vss phdrv_delay
+Xnode source_b late1_b node vdd vss phdrv_nand
+Xnode_b node node_b vdd vss phdrv_inv
+Xnode_line node pn pn_b vdd vss phdrv_line
+
+* signal line
+Xdelay2 node_b late2 late2_b vdd vss phdrv_delay
+Xsignal node_b late2_b signal vdd vss phdrv_nand
+Xsignal_b signal done_b vdd vss phdrv_inv
+Xsignal_line signal p p_b vdd vss phdrv_line
 .ends phdrv_phase
 
-.subckt phdrv ph1 ph2 chop run clear p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b ch ch_b vdd vss
+.subckt phdrv ph1 ph2 chop run clear p1 p1_b p1n p1n_b p1e p1e_b p2 p2_b p2n p2n_b p2e p2e_b pb ch ch_b vdd vss
 * Run is delayed by about 10 ns. It changes at the falling edge of ph2, and the delay keeps
 * that change clear of the ph2 edge, so the gate cannot pass a runt pulse.
 Xrr run run_slow vss rppd w=0.5u l=140u b=0
@@ -58,14 +71,39 @@ Xrc run_slow vss cap_cmim w=10u l=10u
 Xrun1 run_slow run_b vdd vss phdrv_inv wn=0.3u wp=0.6u l=0.5u
 Xrun2 run_b run_late vdd vss phdrv_inv
 
-* Parked, both VCM lines and the PH2 signal line stay on, which puts every plate and both
-* input nodes at VCM without touching VIN, so the filter starts from rest.
+* Parked, the PH2 lines and the PH1 VCM line stay on, which puts every plate and both input
+* nodes at VCM without touching VIN, so the filter starts from rest. The PH2 lines leave park
+* in their normal order.
 Xclear clear clear_b vdd vss phdrv_inv
-Xph1 ph1 run_late clear_b vdd p1 p1_b p1e p1e_b vdd vss phdrv_phase
-Xph2 ph2 run_late clear_b clear_b p2 p2_b p2e p2e_b vdd vss phdrv_phase
+Xph1 ph1 run_late vdd clear_b p1 p1_b p1n p1n_b p1e p1e_b done1_b vdd vss phdrv_phase
+Xph2 ph2 run_late clear_b vdd p2 p2_b p2n p2n_b p2e p2e_b done2_b vdd vss phdrv_phase
 
-* chopper, not gated by run
-Xch1 chop chop_b vdd vss phdrv_inv
-Xch2 chop_b ch vdd vss phdrv_inv wn=0.4u wp=0.8u
-Xch3 chop ch_b vdd vss phdrv_inv wn=0.4u wp=0.8u
+* Bottom line: set as PH1 starts or while parked, cleared by PH2, and held on through PH2 until
+* its VCM line opens
+Xph1_gate ph1 run_late gated1_b vdd vss phdrv_nand
+Xset gated1_b clear_b set vdd vss phdrv_nand
+Xset_b set set_b vdd vss phdrv_inv
+Xph2_gate ph2 run_late gated2_b vdd vss phdrv_nand
+Xlatch_q set_b kept_b kept vdd vss phdrv_nand
+Xlatch_qb gated2_b kept kept_b vdd vss phdrv_nand
+Xbottom kept_b p2e_b bottom vdd vss phdrv_nand
+Xbottom_b bottom bottom_b vdd vss phdrv_inv
+* two NMOS gates of 4 um
+Xbottom_line bottom_b pb vdd vss phdrv_inv wn=0.4u wp=0.8u
+
+* Chopper. A latch holds ch through PH2 and opens one delay after the PH2 signal line has
+* opened, so the new polarity reaches the amplifiers inside the gap. It is transparent whenever
+* the PH2 lines are off, so the chopper also runs in test mode.
+Xdone done2_b late3 late3_b vdd vss phdrv_delay
+Xhold done2_b late3_b hold vdd vss phdrv_nand
+Xopen hold open vdd vss phdrv_inv
+Xchop_b chop chop_b vdd vss phdrv_inv
+Xd_set chop open d_set_b vdd vss phdrv_nand
+Xd_reset chop_b open d_reset_b vdd vss phdrv_nand
+Xq d_set_b q_b q vdd vss phdrv_nand
+Xq_b d_reset_b q q_b vdd vss phdrv_nand
+Xch1 q ch_pre vdd vss phdrv_inv
+Xch2 ch_pre ch vdd vss phdrv_inv wn=0.4u wp=0.8u
+Xch3 q_b ch_b_pre vdd vss phdrv_inv
+Xch4 ch_b_pre ch_b vdd vss phdrv_inv wn=0.4u wp=0.8u
 .ends phdrv

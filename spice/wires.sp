@@ -11,13 +11,12 @@ cco1 co1_top vss 2f
 cc3 c3_top vss 3f
 .ends wires1
 
-.subckt wires2 x2 c4_top cs2_top co2_top c5_top c6_top vss
+.subckt wires2 x2 c4_top cs2_top t2 vss
 * input node, 10 fF budget
 cx2 x2 vss 10f
 * top-plate nets
 cc4 c4_top vss 2f
 ccs2 cs2_top vss 2f
-cco2 co2_top vss 2f
-cc5 c5_top vss 2f
-cc6 c6_top vss 2f
+* tops of Co2, C5 and C6, one net across the three arrays
+ct2 t2 vss 6f
 .ends wires2

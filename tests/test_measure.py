@@ -5,7 +5,7 @@ from scipy.signal import lfilter
 from docub import measure
 
 from docub.measure import (MeasurementError, carrier_gain, regression_gain, ring_fit,
-                           settling_time, thd_dbc)
+                           settling_time, step_index, thd_dbc)
 
 FS = 200e3
 H_D, A1_D, A2_D = 0.029975, 1.845096, 0.940049
@@ -90,6 +90,32 @@ def test_ring_fit_rejects_missing_ringing(samples):
 def test_ring_fit_rejects_bad_input(samples):
     with pytest.raises(MeasurementError):
         ring_fit(samples, FS)
+
+
+# Input step
+
+@pytest.mark.parametrize("size", [0.3, -0.3, 2e-3])
+def test_step_index_finds_the_first_sample_after_the_jump(size):
+    samples = 0.6 + np.where(np.arange(40) >= 17, size, 0.0) + 1e-5 * (-1.0) ** np.arange(40)
+    assert step_index(samples) == 17
+
+
+def test_step_index_takes_the_largest_jump_in_either_order():
+    small_first = np.concatenate([np.full(10, 0.60), np.full(10, 0.62), np.full(10, 0.92)])
+    assert step_index(small_first, max_other=0.1) == 20
+    large_first = np.concatenate([np.full(10, 0.60), np.full(10, 0.90), np.full(10, 0.92)])
+    assert step_index(large_first, max_other=0.1) == 10
+
+
+@pytest.mark.parametrize("samples, message", [
+    (np.full(30, 0.6), "no step"),
+    (np.concatenate([np.full(10, 0.6), np.full(10, 0.9), np.full(10, 0.7)]), "second jump"),
+    (np.concatenate([np.full(10, 0.6), np.full(10, 0.9)])[:2], "at least 3"),
+    (np.where(np.arange(30) == 4, np.nan, 0.6), "non-finite"),
+])
+def test_step_index_rejects_bad_input(samples, message):
+    with pytest.raises(MeasurementError, match=message):
+        step_index(samples)
 
 
 # Carrier gain and THD

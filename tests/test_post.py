@@ -116,6 +116,60 @@ def test_ring_figures():
     assert found["ring_samples"] == 138
 
 
+def test_ring_step_in_both_directions(tmp_path, monkeypatch, capsys):
+    def mirror(columns):
+        columns["v(vin)"] = np.where(columns["time"] > 1e-6, 1.2 - columns["v(vin)"],
+                                     columns["v(vin)"])
+        columns["v(vout)"] = 1.2 - columns["v(vout)"]
+
+    copy_waves(CASES / "post" / "ring.txt", tmp_path / "ring.txt", mirror)
+    code, output = call_post("ring", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    found = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(found["f0_khz"]) == pytest.approx(10.0016, abs=1e-4)
+    assert float(found["q"]) == pytest.approx(5.0824, abs=1e-4)
+
+
+def test_ring_ignores_the_supply_ramp(tmp_path, monkeypatch, capsys):
+    """VIN rises from 0 V with the supply, by far more than the step, before the filter runs."""
+    data = waves.read(CASES / "post" / "ring.txt")
+    assert data["v(vin)"][0] == 0.0
+    assert np.max(data["v(vin)"]) - np.min(data["v(vin)"]) > 10 * 0.05
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no step", "no step"),
+    ("two steps", "second jump"),
+    ("step while parked", "no step"),
+])
+def test_ring_without_one_step_fails(change, message, tmp_path, monkeypatch, capsys):
+    def edit(columns):
+        time, vin = columns["time"], columns["v(vin)"]
+        if change == "no step":
+            vin[time > 1e-6] = 0.60
+        elif change == "two steps":
+            vin[time > 400e-6] = 0.62
+        else:
+            vin[time > 12e-6] = 0.65
+
+    copy_waves(CASES / "post" / "ring.txt", tmp_path / "ring.txt", edit)
+    code, output = call_post("ring", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert message in output.err
+
+
+@pytest.mark.parametrize("bench, column", [("carrier", "v(vout)"), ("thd", "v(vout)"),
+                                           ("ring", "v(vout)")])
+def test_cases_differ_between_phases(bench, column):
+    """A post that samples PH2 in place of PH1 reads other figures from these cases."""
+    data = waves.read(CASES / "post" / f"{bench}.txt")
+    edges = post.clock_edges(data)[:-1]
+    ph1 = waves.sample_before(data.time, data[column], edges)
+    ph2 = waves.sample_before(data.time, data[column], edges + post.PHASE_OFFSET)
+    assert np.max(np.abs(ph1 - ph2)) > 0.05
+
+
 def test_carrier_figures():
     found = dict(figures(run_post("carrier", CASES / "post")))
     assert found["gain"] == pytest.approx(0.97, abs=1e-6)
@@ -150,9 +204,46 @@ def test_testmode_figures():
 
 def test_settle_figures():
     found = figures(run_post("settle", CASES / "post"))
-    assert [name for name, _ in found] == ["settle_us", "settle_us"]
-    expected = np.array([0.10, 0.15]) * np.log(1e3)
-    assert [value for _, value in found] == pytest.approx(expected, rel=2e-3)
+    assert [name for name, _ in found] == ["settle_us"] * 6
+    expected = np.array([0.10, 0.15, 0.05, 0.12, 0.08, 0.20]) * np.log(1e3)
+    assert [value for _, value in found] == pytest.approx(expected, abs=5e-3)
+
+
+def test_settle_in_both_orders(tmp_path, monkeypatch, capsys):
+    def swap(columns):
+        columns["c3"], columns["c5"] = columns["c5"].copy(), columns["c3"].copy()
+        columns["v(o1)"], columns["v(o2)"] = columns["v(o2)"].copy(), columns["v(o1)"].copy()
+
+    copy_waves(CASES / "post" / "settle.txt", tmp_path / "settle.txt", swap)
+    code, output = call_post("settle", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    values = [float(line.split(" = ")[1]) for line in output.out.splitlines()]
+    expected = np.array([0.12, 0.08, 0.20, 0.10, 0.15, 0.05]) * np.log(1e3)
+    assert values == pytest.approx(expected, abs=5e-3)
+
+
+def test_settle_unsettled_window_fails(tmp_path, monkeypatch, capsys):
+    def ringing(columns):
+        time = columns["time"]
+        late = (time > 7.55e-6) & (time < 7.7e-6)
+        columns["c3"][late] += 0.01
+
+    copy_waves(CASES / "post" / "settle.txt", tmp_path / "settle.txt", ringing)
+    code, output = call_post("settle", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert "not settled" in output.err
+
+
+def test_settle_without_steps_fails(tmp_path, monkeypatch, capsys):
+    def flat(columns):
+        columns["v(o2)"][:] = 0.6
+
+    copy_waves(CASES / "post" / "settle.txt", tmp_path / "settle.txt", flat)
+    code, output = call_post("settle", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert "v(o2)" in output.err
 
 
 # Worst picks in both orders
@@ -217,7 +308,7 @@ def test_garbled_file_fails():
 
 @pytest.mark.parametrize("bench, column", [
     ("ring", "v(vin)"), ("carrier", "v(o2)"), ("thd", "v(ph1)"), ("testmode", "v(x2)"),
-    ("settle", "v(load)"),
+    ("settle", "c3"),
 ])
 def test_missing_column_fails(bench, column, tmp_path, monkeypatch, capsys):
     copy_waves(CASES / "post" / f"{bench}.txt", tmp_path / f"{bench}.txt", drop=column)
@@ -237,6 +328,33 @@ def test_missing_tsel_segment_fails(tmp_path, monkeypatch, capsys):
     assert code != 0
     assert output.out == ""
     assert "TSEL" in output.err
+
+
+@pytest.mark.parametrize("change, message", [
+    ("four levels", "5 needed"),
+    ("narrow levels", "span"),
+    ("short filter run", "less than 200 us"),
+])
+def test_testmode_needs_levels_and_a_long_filter_run(change, message, tmp_path, monkeypatch,
+                                                     capsys):
+    def edit(columns):
+        time, testin = columns["time"], columns["v(testin)"]
+        if change == "four levels":
+            # The fourth level of UGA2 joins the third
+            third = np.isclose(testin, 0.60) & (time > 300e-6) & (time < 420e-6)
+            level = np.max(testin[third]) if third.any() else 0.60
+            testin[np.isclose(testin, 0.75) & (time > 300e-6) & (time < 420e-6)] = level
+        elif change == "narrow levels":
+            testin[:] = 0.60 + 0.5 * (testin - 0.60)
+        else:
+            # UGA1's test segment starts 40 us early
+            columns["v(tsel0)"][(time > 200e-6) & (time < 240e-6)] = 1.2
+
+    copy_waves(CASES / "post" / "testmode.txt", tmp_path / "testmode.txt", edit)
+    code, output = call_post("testmode", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert message in output.err
 
 
 def test_short_carrier_run_fails(tmp_path, monkeypatch, capsys):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -17,10 +18,18 @@ def simulate(caps, parasitics, gains, vin, noise=None):
     c, g1, g2 = caps, *gains
     ct = {name: parasitics.top.get(name, 0.0) for name in solver.CAPACITORS}
     cx1, cx2 = parasitics.node.get("x1", 0.0), parasitics.node.get("x2", 0.0)
+
+    def left(node, end, level, output):
+        # charge that the opening switches leave on the node's island, levels against VCM
+        return (parasitics.charge_fixed.get((node, end), 0.0) + parasitics.charge_slope.get((node, end), 0.0) * level
+                + parasitics.charge_slope.get((node, end, "o2" if node == "x1" else "o1"), 0.0) * output)
+
     x1e = x2e = vin_e = 0.0
     out = []
     for n, v in enumerate(vin):
         q1, q2 = noise(n, "odd") if noise else (0.0, 0.0)
+        q1 += left("x1", "ph1", x1e, g2 * x2e)
+        q2 += left("x2", "ph1", x2e, g1 * x1e)
         # PH2: Co1 and C3 onto x1, Co2, C5 and C6 onto x2
         charge1 = (c["c3"] + ct["c3"]) * g2 * x2e + cx1 * x1e + q1
         x1o = charge1 / (c["co1"] + ct["co1"] + c["c3"] * (1 - g1) + ct["c3"] + cx1)
@@ -28,6 +37,8 @@ def simulate(caps, parasitics, gains, vin, noise=None):
         x2o = charge2 / (c["co2"] + ct["co2"] + (c["c5"] + c["c6"]) * (1 - g2) + ct["c5"] + ct["c6"] + cx2)
 
         q1, q2 = noise(n, "even") if noise else (0.0, 0.0)
+        q1 += left("x1", "ph2", x1o, g2 * x2o)
+        q2 += left("x2", "ph2", x2o, g1 * x1o)
         # PH1: C1 and Cs1 onto x1, C4 and Cs2 onto x2
         charge1 = c["c1"] * v + (c["cs1"] + ct["cs1"]) * g1 * x1o + cx1 * x1o + q1
         x1e = charge1 / (c["c1"] + ct["c1"] + c["cs1"] + ct["cs1"] + cx1)
@@ -39,20 +50,27 @@ def simulate(caps, parasitics, gains, vin, noise=None):
 
 
 def identify(caps, parasitics, gains):
-    """(b0, b1, b2, a1, a2) fitted to the simulated response to a seeded random input."""
+    """(b0, b1, b2, a1, a2) fitted to the simulated response to a seeded random input.
+
+    A constant column takes up the offset of any fixed switch charge.
+    """
     rng = np.random.default_rng(7)
     u = rng.standard_normal(400)
     y = simulate(caps, parasitics, gains, u)
-    rows = [[y[n - 1], -y[n - 2], u[n], u[n - 1], u[n - 2]] for n in range(2, len(u))]
-    a1, a2, b0, b1, b2 = np.linalg.lstsq(np.array(rows), y[2:], rcond=None)[0]
+    rows = [[y[n - 1], -y[n - 2], u[n], u[n - 1], u[n - 2], 1.0] for n in range(2, len(u))]
+    a1, a2, b0, b1, b2, _ = np.linalg.lstsq(np.array(rows), y[2:], rcond=None)[0]
     return b0, b1, b2, a1, a2
 
 
 def pole_f0(a1, a2, fs=200e3):
+    return pole_f0_q(a1, a2, fs)[0]
+
+
+def pole_f0_q(a1, a2, fs=200e3):
     radius = math.sqrt(a2)
     theta = math.acos(a1 / (2 * radius))
     sigma, omega = -math.log(radius) * fs, theta * fs
-    return math.hypot(sigma, omega) / (2 * math.pi)
+    return math.hypot(sigma, omega) / (2 * math.pi), math.hypot(sigma, omega) / (2 * sigma)
 
 
 PARASITICS = Parasitics({"x1": 24e-15, "x2": 31e-15}, {"c3": 9e-15, "co1": 5e-15, "cs1": 5e-15, "c5": 5e-15,
@@ -168,6 +186,149 @@ def test_halved_gain_error_halves_correction():
         shifts.append(_f0_shift(corrected, Parasitics(), (1, 1)))
         assert _f0_shift(corrected, Parasitics(), (1, 1)) == pytest.approx(-_f0_shift(ideal, Parasitics(), gains), rel=0.15)
     assert shifts[0] / shifts[1] == pytest.approx(2.0, rel=0.1)
+
+
+# Switch charge
+
+# About what the first sections left at typical: fF/V and fC by (node, phase end), and C3's top at o2
+SLOPES = {("x1", "ph1"): 4e-15, ("x1", "ph1", "o2"): 10e-15, ("x1", "ph2"): 6e-15, ("x2", "ph1"): 3e-15,
+          ("x2", "ph2"): 5e-15}
+FIXED = {("x1", "ph1"): 2e-15, ("x1", "ph2"): -1.5e-15, ("x2", "ph1"): 1e-15, ("x2", "ph2"): 7e-15}
+
+
+def with_charge(parasitics, slopes=SLOPES, fixed=FIXED):
+    return dataclasses.replace(parasitics, charge_slope=dict(slopes), charge_fixed=dict(fixed))
+
+
+@pytest.fixture(scope="module")
+def solved_with_charge():
+    return solver.solve(TARGET, with_charge(PARASITICS), GAINS)
+
+
+def test_zero_switch_charge_reproduces_result(solved):
+    zeros = {key: 0.0 for key in SLOPES}
+    again = solver.solve(TARGET, with_charge(PARASITICS, zeros, {key: 0.0 for key in FIXED}), GAINS)
+    assert again.unit == solved.unit
+    assert again.caps == solved.caps
+    assert again.noise_vrms == solved.noise_vrms
+    assert solver.charge_model(again.caps, again.parasitics, GAINS).offset == 0.0
+
+
+def test_switch_charge_design_holds_in_independent_simulation(solved_with_charge, solved):
+    parasitics = with_charge(PARASITICS)
+    b0, b1, b2, a1, a2 = identify(solved_with_charge.caps, parasitics, GAINS)
+    c = solved_with_charge.coefficients
+    assert b0 / c.hd == pytest.approx(1, abs=1e-9)
+    assert b2 / c.hd == pytest.approx(-1, abs=1e-9)
+    assert a1 == pytest.approx(c.a1d, abs=1e-9)
+    assert a2 == pytest.approx(c.a2d, abs=1e-9)
+    # The slopes must have moved the design, or the test shows nothing
+    assert abs(solved_with_charge.caps["c5"] / solved.caps["c5"] - 1) > 1e-3
+    b0, b1, b2, a1, a2 = identify(solved.caps, parasitics, GAINS)
+    assert abs(a2 - c.a2d) > 1e-4
+
+
+def test_offset_from_fixed_charge_in_independent_simulation(solved_with_charge):
+    parasitics = with_charge(PARASITICS)
+    out = simulate(solved_with_charge.caps, parasitics, GAINS, np.zeros(4000))
+    offset = solver.charge_model(solved_with_charge.caps, parasitics, GAINS).offset
+    assert out[-1] == pytest.approx(offset, rel=1e-9)
+    assert abs(offset) > 1e-3
+    # each fixed part alone, against the reported mV per fC
+    reported = solver.sensitivities(solved_with_charge.caps, parasitics, GAINS, TARGET.fs)
+    for key in FIXED:
+        alone = with_charge(PARASITICS, SLOPES, {key: 1e-15})
+        out = simulate(solved_with_charge.caps, alone, GAINS, np.zeros(4000))
+        assert 1e3 * out[-1] == pytest.approx(reported[key][2], rel=1e-6), key
+
+
+@pytest.mark.parametrize("key", sorted(SLOPES))
+def test_doubled_slope_moves_poles_as_reported(solved_with_charge, key):
+    """The solved design sits at the target f0 and Q. Doubling one slope, with the capacitors kept, moves f0
+    and Q by the reported sensitivity times that slope. The second-order part of a shift of d, as a fraction
+    of it, is about d itself (6.4% in Q for 5 fF/V more at x2 at the end of PH2 lands 4.9% above the
+    first-order figure), so the tolerance is d plus 1% of the shift."""
+    reported = solver.sensitivities(solved_with_charge.caps, with_charge(PARASITICS), GAINS, TARGET.fs)[key]
+    doubled = dict(SLOPES)
+    doubled[key] *= 2
+    b0, b1, b2, a1, a2 = identify(solved_with_charge.caps, with_charge(PARASITICS, doubled), GAINS)
+    target = pole_f0_q(solved_with_charge.coefficients.a1d, solved_with_charge.coefficients.a2d)
+    moved = pole_f0_q(a1, a2)
+    for index in (0, 1):
+        shift = 100 * (moved[index] / target[index] - 1)
+        expected = reported[index] * SLOPES[key] * 1e15
+        assert shift == pytest.approx(expected, rel=abs(expected) / 100 + 0.01, abs=2e-3), (key, index)
+
+
+def test_sensitivities_agree_with_charge_model_figures(solved):
+    """x2 at the end of PH2 weighs most: +1.3% in Q and +0.29% in f0 per fF/V, then x1 at the end of PH2
+    (+0.25% in Q) and at the end of PH1 (-0.11% in f0)."""
+    found = solver.sensitivities(solved.caps, PARASITICS, GAINS, TARGET.fs)
+    assert found[("x2", "ph2")][1] == pytest.approx(1.3, abs=0.05)
+    assert found[("x2", "ph2")][0] == pytest.approx(0.29, abs=0.01)
+    assert found[("x1", "ph2")][1] == pytest.approx(0.25, abs=0.02)
+    assert found[("x1", "ph1")][0] == pytest.approx(-0.11, abs=0.01)
+
+
+def test_three_ff_per_volt_a_unit_raises_q():
+    """3 fF/V on every unit opening onto x1 or x2 (6 and 3 units onto x1, 5 and 3 onto x2) gives Q = 6.5
+    and a gain of 1.26 to 1.29 on the design solved without it."""
+    sizing = solver.solve(TARGET, PARASITICS, GAINS)
+    units = {("x1", "ph2"): 6, ("x1", "ph1"): 3, ("x2", "ph2"): 5, ("x2", "ph1"): 3}
+    parasitics = with_charge(PARASITICS, {key: 3e-15 * count for key, count in units.items()}, {})
+    model = solver.charge_model(sizing.caps, parasitics, GAINS)
+    assert model.f0_q(TARGET.fs)[1] == pytest.approx(6.5, abs=0.1)
+    assert 1.25 < abs(model.response(10e3, TARGET.fs)) < 1.29
+
+
+@pytest.mark.parametrize("field, key, value, words", [
+    ("charge_slope", ("x2", "ph2"), float("nan"), "finite"),
+    ("charge_fixed", ("x1", "ph1"), float("inf"), "finite"),
+    ("charge_slope", ("x1", "ph1"), "3", "finite"),
+    ("charge_slope", ("x3", "ph2"), 1e-15, "input node"),
+    ("charge_fixed", ("x1", "ph3"), 1e-15, "phase end"),
+    ("charge_slope", "x1_ph1", 1e-15, "input node"),
+    ("charge_slope", ("x1", "ph1", "vin"), 1e-15, "input node"),
+    ("charge_fixed", ("x1", "ph1", "o2"), 1e-15, "input node"),
+])
+def test_bad_switch_charge_fails(field, key, value, words):
+    parasitics = dataclasses.replace(PARASITICS, **{field: {key: value}})
+    with pytest.raises(SizingError, match=words):
+        solver.solve(TARGET, parasitics, GAINS, unit=150e-15)
+
+
+REQUEST_HEAD = ('[target]\nfs_hz = 200e3\nf0_hz = 10e3\nq = 5\n[noise]\nvrms = 1.2e-3\ntemperature_c = 105\n'
+                '[gain]\nuga1 = 1\nuga2 = 1\n[[parasitic]]\nat = "x1"\nff = 1\nsource = "test"\n')
+
+
+@pytest.mark.parametrize("entry, words", [
+    ('at = "x3"\nend = "ph2"\nq0_fc = 1\nslope_ffv = 1\nsource = "test"', "input node"),
+    ('at = "x2"\nend = "PH3"\nq0_fc = 1\nslope_ffv = 1\nsource = "test"', "phase end"),
+    ('at = "x2"\nend = "ph2"\nq0_fc = nan\nslope_ffv = 1\nsource = "test"', "finite"),
+    ('at = "x2"\nend = "ph2"\nslope_ffv = 1\nsource = "test"', "finite"),
+    ('at = "x2"\nend = "ph2"\nq0_fc = 1\nslope_ffv = "1"\nsource = "test"', "finite"),
+    ('at = "x2"\nend = "ph2"\nq0_fc = 1\nslope_ffv = 1', "source"),
+    ('at = "x2"\nend = "ph2"\nlevel = "o1"\nq0_fc = 1\nslope_ffv = 1\nsource = "test"', "no plate"),
+])
+def test_request_bad_switch_charge_fails(tmp_path, entry, words):
+    path = tmp_path / "request.toml"
+    path.write_text(REQUEST_HEAD + "[[switch_charge]]\n" + entry + "\n")
+    with pytest.raises(SizingError, match=words):
+        solver.read_request(path)
+
+
+def test_request_switch_charge_reaches_record(tmp_path):
+    path = tmp_path / "request.toml"
+    path.write_text(REQUEST_HEAD + '[[switch_charge]]\nat = "x2"\nend = "ph2"\nq0_fc = 7\nslope_ffv = 2.5\n'
+                    'source = "switch_charge bench, typical"\n[[switch_charge]]\nat = "x2"\nend = "ph2"\n'
+                    'q0_fc = -1\nslope_ffv = 0.5\nsource = "second part"\n')
+    target, parasitics, *_ = solver.read_request(path)
+    assert parasitics.charge_slope == {("x2", "ph2"): pytest.approx(3e-15)}
+    assert parasitics.charge_fixed == {("x2", "ph2"): pytest.approx(6e-15)}
+    assert solver.main([str(path), "--netlists", str(tmp_path), "--record", str(tmp_path / "record.md")]) == 0
+    record = (tmp_path / "record.md").read_text()
+    assert "| x2 | PH2 | x2 | 7.000 | 2.500 | switch_charge bench, typical |" in record
+    assert "Q % per fF/V" in record and "VOUT offset of" in record
 
 
 # kT/C noise
@@ -286,4 +447,7 @@ def test_request_wiring_matches_wire_loads():
         loads[node.removesuffix("_top")] = float(value)
     request = tomllib.loads(Path("design/sizing.toml").read_text())
     assumed = {entry["at"]: entry["ff"] for entry in request["parasitic"] if entry["part"] == "wiring"}
-    assert loads and assumed == loads
+    # The tops of Co2, C5 and C6 are one net in the section, with one wire load
+    if "t2" in loads:
+        assumed["t2"] = sum(assumed.pop(name, 0.0) for name in ("co2", "c5", "c6"))
+    assert loads and assumed == pytest.approx(loads)

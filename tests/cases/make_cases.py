@@ -47,11 +47,28 @@ def alternating(periods):
 
 
 def ring():
-    periods, step_period = 150, 10
-    vin = np.where(np.arange(periods) >= step_period, 0.65, 0.60)
+    """Supply ramp, parked filter to 20.8 us, start-up from rest, and a 50 mV step at 50 us."""
+    periods, run_period, step_period = 150, 5, 10
+    n = np.arange(periods)
+    vin = np.where(n >= step_period, 0.65, 0.60)
+    running = n >= run_period
+
+    # Start-up kick in the filter's own mode as it leaves the parked state, then the step
+    kick = np.where(n == run_period, 0.01, 0.0)
     response = lfilter([H_D, 0, -H_D], [1, -A1_D, A2_D], vin - 0.60)
-    vout = 0.60 + 2e-3 + 1.5e-3 * alternating(periods) + response
-    time, ph1, (vin_rows, vout_rows) = clocked(periods, [(vin, vin), (vout, vout)])
+    start_up = lfilter([1.0], [1, -A1_D, A2_D], kick)
+    vout = 0.60 + np.where(running, 2e-3 + 1.5e-3 * alternating(periods), 0.0) + start_up + response
+
+    # PH2 values ring in another mode, so that a post sampling the wrong phase fails.
+    vout_ph2 = 0.60 + lfilter([0.05], [1, -1.80, 0.90], vin - 0.60)
+    time, ph1, (vin_rows, vout_rows) = clocked(periods, [(vin, vin), (vout, vout_ph2)])
+
+    # VIN and VOUT rise from 0 V with the supply over the first 0.5 us.
+    ramp = np.array([0.0, 0.25e-6, 0.5e-6])
+    time = np.concatenate([ramp, time[2:]])
+    ph1 = np.concatenate([np.zeros(3), ph1[2:]])
+    vin_rows = np.concatenate([0.60 * ramp / 0.5e-6, vin_rows[2:]])
+    vout_rows = np.concatenate([0.60 * ramp / 0.5e-6, vout_rows[2:]])
     write(HERE / "post" / "ring.txt", ["time", "v(ph1)", "v(vin)", "v(vout)"],
           [time, ph1, vin_rows, vout_rows])
 
@@ -72,7 +89,15 @@ def carrier():
     vcm[-150] += 0.8e-3
     vcm[-60] -= 0.5e-3
     vcm[5] -= 3.0e-3
-    time, ph1, columns = clocked(periods, [(v, v) for v in (src, vout, vcm, o2)])
+
+    # PH2 values: VOUT at another gain and phase, and VCM with a larger spike, so that a post
+    # sampling PH2 reads a different gain and error. The source runs on in PH2.
+    src_ph2 = 0.60 + 0.30 * np.sin(angle + 2 * np.pi * CARRIER * PERIOD / 2)
+    vout_ph2 = 0.60 + 0.20 * np.cos(angle) - 2e-3 * alternating(periods)
+    vcm_ph2 = vcm.copy()
+    vcm_ph2[-100] += 1.5e-3
+    time, ph1, columns = clocked(periods, [(src, src_ph2), (vout, vout_ph2), (vcm, vcm_ph2),
+                                           (o2, o2)])
     write(HERE / "post" / "carrier.txt",
           ["time", "v(ph1)", "v(src)", "v(vout)", "v(vcm)", "v(o2)"], [time, ph1, *columns])
 
@@ -82,40 +107,46 @@ def thd():
     angle = carrier_samples(periods)
     vout = 0.60 + 0.98 * 0.40 * (np.sin(angle) + 1e-3 * np.sin(2 * angle + 0.3)
                                  + 5e-4 * np.cos(3 * angle)) + 1e-3 * alternating(periods)
-    time, ph1, (vout_rows,) = clocked(periods, [(vout, vout)])
+
+    # PH2 values at another gain and distortion, so that a post sampling PH2 fails.
+    vout_ph2 = 0.60 + 0.70 * 0.40 * (np.sin(angle) + 1e-2 * np.sin(2 * angle))
+    time, ph1, (vout_rows,) = clocked(periods, [(vout, vout_ph2)])
     write(HERE / "post" / "thd.txt", ["time", "v(ph1)", "v(vout)"], [time, ph1, vout_rows])
 
 
 def testmode():
-    """TSEL 00 for 40 periods, 01 and 10 for four 8-period levels each, 11 for 8 periods."""
+    """TSEL 00 for 48 periods, 01 and 10 for five levels each (5, 3, 3, 3 and 3 periods),
+    11 for 5 periods."""
     rng = np.random.default_rng(7)
-    run, level_periods, levels = 40, 8, [0.30, 0.50, 0.70, 0.90]
-    test = level_periods * len(levels)
-    periods = run + 2 * test + 8
+    run, levels = 48, [0.30, 0.45, 0.60, 0.75, 0.90]
+    level_periods = [5, 3, 3, 3, 3]
+    test = sum(level_periods)
+    periods = run + 2 * test + 5
     chop = alternating(periods)
-    code = np.concatenate([np.zeros(run), np.ones(test), np.full(test, 2), np.full(8, 3)])
+    code = np.concatenate([np.zeros(run), np.ones(test), np.full(test, 2), np.full(5, 3)])
     vcm = np.full(periods, 0.60)
 
-    # Running filter: UGA1 gain 0.998, UGA2 gain 0.996, and a wrong gain in the skipped 0.1 ms
+    # Running filter: UGA1 gain 0.998, UGA2 gain 0.996, and a wrong gain while parked
     x1 = [0.60 + 0.2 * rng.uniform(-1, 1, periods) for _ in range(2)]
     x2 = [0.60 + 0.2 * rng.uniform(-1, 1, periods) for _ in range(2)]
-    early = np.arange(periods) < 20
-    o1 = [np.where(early, 0.5, 0.998) * x + 1e-3 + 4e-3 * chop for x in x1]
-    o2 = [np.where(early, 0.5, 0.996) * x - 2e-3 - 3e-3 * chop for x in x2]
+    parked = np.arange(periods) < 5
+    o1 = [np.where(parked, 0.5, 0.998) * x + 1e-3 + 4e-3 * chop for x in x1]
+    o2 = [np.where(parked, 0.5, 0.996) * x - 2e-3 - 3e-3 * chop for x in x2]
 
-    # Test mode: levels of 40 us, settling error in the first two periods of each level
+    # Test mode. Each level settles in the PH1 rows of its first period, or of its first three
+    # while TSEL passes the synchronizer.
     testin = np.full(periods, 0.60)
     testout = vcm.copy()
     settling = np.zeros(periods)
     for uga, (start, gain, offset) in enumerate([(run, 0.9985, 1.5e-3),
                                                  (run + test, 0.9935, -2.5e-3)]):
-        for i, level in enumerate(levels):
-            first = start + i * level_periods
-            span = slice(first, first + level_periods)
+        first = start
+        for level, count in zip(levels, level_periods):
+            span = slice(first, first + count)
             testin[span] = level
             testout[span] = gain * level + offset + 3e-3 * chop[span]
-            settling[first:first + 2] = 5e-3 * (uga + 1)
-    testout += settling
+            settling[first:first + count - 2] = 5e-3 * (uga + 1)
+            first += count
 
     # Observe: VCM on TESTOUT, settling first, then +0.7, -0.4 and +0.2 mV in the last 10 us
     observe = run + 2 * test
@@ -124,7 +155,7 @@ def testmode():
 
     tsel0 = VDD * (code % 2)
     tsel1 = VDD * (code // 2)
-    same = [(tsel0, tsel0), (tsel1, tsel1), (testin, testin), (testout, testout)]
+    same = [(tsel0, tsel0), (tsel1, tsel1), (testin, testin), (testout + settling, testout)]
     time, ph1, columns = clocked(periods, same + [
         tuple(x1), tuple(o1), tuple(x2), tuple(o2), (vcm, vcm)])
     write(HERE / "post" / "testmode.txt",
@@ -132,17 +163,41 @@ def testmode():
            "v(x1)", "v(o1)", "v(x2)", "v(o2)", "v(vcm)"], [time, ph1, *columns])
 
 
+# Settling case: PH2 windows with the output ends and the exponential time constants of
+# each capacitor, so that every judged step settles in tau ln(1000).
+SETTLE_RISES = [0.5e-6, 5.5e-6, 10.5e-6, 15.5e-6, 20.5e-6]
+SETTLE_O1 = [0.35, 0.85, 0.35, 0.35, 0.85]
+SETTLE_O2 = [0.85, 0.35, 0.85, 0.85, 0.35]
+SETTLE_TAU_C3 = [0.05e-6, 0.10e-6, 0.15e-6, 0.04e-6, 0.05e-6]
+SETTLE_TAU_C5 = [0.05e-6, 0.12e-6, 0.08e-6, 0.04e-6, 0.20e-6]
+
+
+def settled_capacitor(time, ends, taus):
+    voltage = np.full(time.size, 0.0)
+    for i, rise in enumerate(SETTLE_RISES):
+        step = ends[i] - ends[i - 1] if i else 0.1
+        final = 1e-3 * (i + 1)
+        start = final - (step if step else 0.1)
+        inside = (time >= rise) & (time < rise + 2.3e-6)
+        voltage[inside] = final + (start - final) * np.exp(-(time[inside] - rise) / taus[i])
+        following = time >= rise + 2.3e-6
+        voltage[following] = final
+    return voltage
+
+
 def settle():
-    grid = np.arange(0, 11e-6 + 1e-9, 5e-9)
-    time = np.unique(np.concatenate([grid, [1.0e-6, 1.001e-6, 6.0e-6, 6.001e-6]]))
-    edges = [(1.0005e-6, 0.30, 0.80, 0.10e-6), (6.0005e-6, 0.80, 0.30, 0.15e-6)]
-    vin = np.interp(time, [0, 1.0e-6, 1.001e-6, 6.0e-6, 6.001e-6, 11e-6],
-                    [0.30, 0.30, 0.80, 0.80, 0.30, 0.30])
-    load = np.full(time.size, 0.30)
-    for edge, low, high, tau in edges:
-        after = time >= edge
-        load[after] = high + (low - high) * np.exp(-(time[after] - edge) / tau)
-    write(HERE / "post" / "settle.txt", ["time", "v(in)", "v(load)"], [time, vin, load])
+    time = np.arange(0, 25e-6 + 1e-9, 5e-9)
+    ph2 = np.zeros(time.size)
+    o1 = np.full(time.size, SETTLE_O1[0])
+    o2 = np.full(time.size, SETTLE_O2[0])
+    for i, rise in enumerate(SETTLE_RISES):
+        ph2[(time >= rise) & (time < rise + 2.3e-6)] = VDD
+        o1[time >= rise] = SETTLE_O1[i]
+        o2[time >= rise] = SETTLE_O2[i]
+    c3 = settled_capacitor(time, SETTLE_O1, SETTLE_TAU_C3)
+    c5 = settled_capacitor(time, SETTLE_O2, SETTLE_TAU_C5)
+    write(HERE / "post" / "settle.txt", ["time", "v(ph2)", "c3", "v(o1)", "c5", "v(o2)"],
+          [time, ph2, c3, o1, c5, o2])
 
 
 def garbled():
