@@ -8,7 +8,7 @@ bsource src 0 v = v(vdd)/2 + v(step)*v(vdd)/{vdd}
 
 .control
 save v(ph1) v(vin) v(vout)
-tran 100n 0.35m 0 250n
+tran 100n 0.25m 0 250n
 set wr_singlescale
 set wr_vecnames
 wrdata ring.txt v(ph1) v(vin) v(vout)

@@ -106,6 +106,7 @@ Xpoutd out gate_p vdd vdd sg13_lv_pmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6
 Xnouta out gate_n vss vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * Miller compensation
-Xccp gate_p out cap_cmim w=26u l=26u
-Xccn gate_n out cap_cmim w=26u l=26u
+* 22 um for the PH2 settling into C3 at slow_cold, which the 3.9 stretch makes the longest
+Xccp gate_p out cap_cmim w=22u l=22u
+Xccn gate_n out cap_cmim w=22u l=22u
 .ends uga

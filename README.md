@@ -12,12 +12,13 @@ A UGA needs little headroom but has no virtual ground, so every plate and switch
              |   +-------> tctl (test control, standard cells)
              |   |          | chop run clear test1 test2 observe
              v   v          v
-            phdrv (phase drivers: p1 p1e p2 p2e and complements, chop)
+            phdrv (three lines a phase: p1e p1n p1, p2e p2n p2, the bottom line pb, ch)
                   |
    VIN --1k--+----+--------------------------+
              |  cda1: C1 Cs1 Co1 C3, UGA1 ----+---> VOUT (o1)
              |        x1 <----- C3 ------ o2  |
-             +--cda2: C4 Cs2 Co2 C5 C6, UGA2 -+ (o2)
+             +--cda2: C4 Cs2, t2 = tops of    |
+                      Co2 C5 C6, UGA2 --------+ (o2)
                        ^ VCM
    bias (constant gm, rppd) --> vcmbuf --> VCM
    tmux: TESTIN --> x1 or x2, UGA output --> TESTOUT, VCM --> TESTOUT
@@ -33,6 +34,21 @@ A UGA needs little headroom but has no virtual ground, so every plate and switch
 | TESTOUT | out | Test output, loaded by 10 pF and 1 Mohm |
 | TSEL1, TSEL0 | in | Static. 00 filter, 01 UGA1, 10 UGA2, 11 VCM observe |
 | RST_N | in | Active-low reset. While it is low the filter is parked at rest. |
+
+## Phase ends
+
+A UGA input is not a virtual ground, so the channel charge that a gate leaves on x1 or x2 as it opens moves with the signal level and shifts the poles. Each phase therefore ends in three steps on three lines of its own. The VCM line (p1e, p2e) opens first, and at the end of PH2 the bottom line pb opens with it and releases the bottoms of Cs1 and Cs2 from VSS. The node line (p1n, p2n) opens next. It carries only the gates between an input node and a capacitor top, while that capacitor's far plate is still held, and half-size dummies on the node side of those gates take up the node's share of their channel charge. The signal line (p1, p2) opens last, onto capacitors whose other plate is already released. The tops of Co2, C5 and C6 share both states (VCM in PH1, x2 in PH2), so they form one net, t2, joined to x2 by a single half-size gate. The chopper is latched through PH2 and flips one delay after the PH2 signal line has opened, inside the gap.
+
+The table gives each line's 50% falling edge after the falling edge of its phase, from the edges bench at typical in this tree. Every line rises about 200.6 to 200.9 ns after the other phase's fall.
+
+| Step | PH1 end | PH2 end |
+|---|---|---|
+| VCM line (p1e, p2e), and pb at the end of PH2 | 0.73 ns | 0.67 ns (pb 0.84 ns) |
+| Node line (p1n, p2n) | 14.84 ns | 14.85 ns |
+| Signal line (p1, p2) | 29.14 ns | 29.18 ns |
+| Chopper flip (ch) | | 43.59 ns |
+
+Each line is fully off before the next one starts to fall, at every corner. The widest margin is at slow_cold and the narrowest at fast_hot, where the node line starts 11 ns after the VCM line has opened.
 
 ## Results
 

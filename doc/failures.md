@@ -14,6 +14,8 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Gain above 1.000 under mismatch.** In nine seeds at slow_cold, the mean of the two chop states exceeded 1.000 at some level by 0.00007 to 0.0016. Chopping cancels the pair-to-pair step only to first order, and the two chop states take over at levels about one offset apart. This is open and stands on the pending list.
 
+**UGA1 settling in PH2 at slow_cold.** Stepped inside its own section, with C3 between x1 and o1, UGA1 settled to 0.1% in 1.63 us against the 1.5 us limit. The settling was exponential, not slewing. At 1.08 V, slow and cold, both ends of the 0.5 V step lie where only one input pair conducts, so the UGA runs on half its gm, and the C3 feedback stretches that time constant about 3.9 times. The down-step near 0.29 V was slowest. We reduced the Miller capacitors from 26 to 22 um and doubled the C3 switches between its bottom plate and o1. The worst figure is now 1.14 us, and the worst loop phase margin 54.7 degrees (UGA1 in PH1 at fast_hot). A 20 um Miller capacitor gave 0.92 us but only 50.8 degrees.
+
 ## VCM buffer
 
 **Phase margin of 37 degrees** with the 38 pF switched load. We added 2 pF Miller capacitors and the full output stage, which gives 59 to 64 degrees.
@@ -29,6 +31,18 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 ## Test multiplexer
 
 **Test-mode phase margin of 44 to 47 degrees** near the rails at slow_cold, with local feedback alone (1 pF and 100 kohm) and a two-unit force gate, because near the rails the gate is strong enough that the 10 pF load loads the UGA output. A 5.2 kohm rppd in series with the force gate raised the margin above 66 degrees with a stand-in amplifier.
+
+## Switches and phase driver
+
+**Switch charge on the input nodes.** With every switch of a phase opening at once, x1 jumped by 64 mV when the PH2 switches opened and by 30 mV when the PH1 switches opened, and the channel charge left on the floating UGA inputs changed with the level. The filter peaked at 1.287 at typical. Each phase now ends in three steps on lines of their own, and the tops of Co2, C5 and C6 are one net joined to x2 by a single half-size gate. Half-size dummies on the node side of the node-line gates cut the jump of x2 at the end of PH2 to about 1 mV across the swing, against 29 mV without them.
+
+**Dummies half defeated by line skew.** The complement line ran one inverter ahead of the true line, so each dummy formed its channel while its switch was still on. The complement's final is now driven through an always-on gate, and the two lines cross mid-supply within 40 ps.
+
+**Released plates still take the signal switches' charge.** Releasing the far plate first does not make the last switch's channel empty into the driven node, because the released plate pair still floats on 20 to 80 fF. C3 jumps by up to 125 mV in the gap and Cs1 and Cs2 by up to 250 mV, and these carried charges are now most of the level-dependent charge (the switch_charge bench reads 34% of Q spread at typical against the 4% budget). Dummies on the plate side of those switches, or smaller switches there, are the next step.
+
+**Dummy cell dropped by the sign-off netlister.** Only the cells listed in the configuration are kept, so a separate dummy subcircuit was unknown. Each dummy is now a tg instance with both terminals on the input node.
+
+**Charge read against the wrong level.** C3's top is held at o2 at the end of PH1, so the charge it carries into x1 follows o2. Read against x1 in the bench, where x1 is locked to about 2.9 times o2, it looked like 20 fF/V on x1, which the charge model reads as -2.2% in Q, while in the filter it is +5%. The solver and the bench post now carry that term against o2.
 
 ## Whole filter
 
