@@ -1,7 +1,6 @@
 """Switch charge left on the input nodes at each phase end, from the switch_charge bench."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -228,14 +227,6 @@ def measure(data, caps, parasitics, gains, fs):
     return figures + [("q_spread_pct", q), ("f0_spread_pct", f0)]
 
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ChargeError("SIGNOFF_DIR is not set")
-    if not Path(folder).is_dir():
-        raise ChargeError(f"SIGNOFF_DIR {folder} is not a folder")
-    return Path(folder)
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m docub.charge", description=__doc__)
@@ -244,20 +235,14 @@ def main(argv=None):
     parser.add_argument("--caps", nargs=2, default=[str(path) for path in CAPACITOR_NETLISTS])
     args = parser.parse_args(argv)
     try:
-        path = Path(args.waves) if args.waves else run_folder() / "switch_charge.txt"
+        path = Path(args.waves) if args.waves else waves.run_folder() / "switch_charge.txt"
         data = waves.read(path)
         target, parasitics, gains = read_request(args.request)
         figures = measure(data, built_capacitors(args.caps), parasitics, gains, target.fs)
     except (OSError, ValueError) as error:
         print(f"docub.charge: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        if not np.isfinite(value):
-            print(f"docub.charge: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.7g}")
-    return 0
+    return waves.print_figures("docub.charge", figures)
 
 
 if __name__ == "__main__":

@@ -193,65 +193,6 @@ def thd_dbc(samples, fs, f_carrier, highest=9, pole=None):
     return float(20 * np.log10(distortion / amplitudes[0]))
 
 
-# Step settling
-
-def _crossings(time, signal, level):
-    above = signal >= level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
-
-
-def _settled_value(time, output, start, stop):
-    tail = (time >= stop - 0.05 * (stop - start)) & (time <= stop)
-    if not np.any(tail):
-        raise MeasurementError(f"no output samples in the last 5% of {start:g} to {stop:g} s")
-    return float(np.mean(output[tail]))
-
-
-def settling_time(t, input, output, tol=1e-3):
-    time = _samples(t, "time", 4)
-    input = _samples(input, "input", 4)
-    output = _samples(output, "output", 4)
-    if not time.size == input.size == output.size:
-        raise MeasurementError("time, input and output differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time is not strictly increasing")
-    tol = _positive(tol, "tolerance")
-
-    swing = np.max(input) - np.min(input)
-    if swing <= 0:
-        raise MeasurementError("input has no step")
-    edges = _crossings(time, input, np.min(input) + swing / 2)
-    if edges.size == 0:
-        raise MeasurementError("input has no step")
-    bounds = np.concatenate([[time[0]], edges, [time[-1]]])
-
-    results = []
-    before = _settled_value(time, output, bounds[0], bounds[1])
-    for i, edge in enumerate(edges):
-        stop = bounds[i + 2]
-        final = _settled_value(time, output, edge, stop)
-        step = final - before
-        if abs(step) < 1e-3 * swing:
-            raise MeasurementError(f"output does not follow the input step at {edge:g} s")
-
-        inside = (time >= edge) & (time <= stop)
-        window, error = time[inside], np.abs(output[inside] - final) - tol * abs(step)
-        if error[-1] > 0:
-            raise MeasurementError(f"output not settled by the end of the step at {edge:g} s")
-        outside = np.nonzero(error > 0)[0]
-        if outside.size == 0:
-            results.append(0.0)
-        else:
-            j = outside[-1]
-            entry = window[j] + error[j] / (error[j] - error[j + 1]) * (window[j + 1] - window[j])
-            results.append(max(entry - edge, 0.0))
-        before = final
-    return np.array(results)
-
-
 # Gain by regression
 
 def regression_gain(x, y, chop=None):

@@ -1,9 +1,7 @@
 """Figures of the filter benches, read from the waveform files in $SIGNOFF_DIR."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -41,17 +39,9 @@ class PostError(ValueError):
     pass
 
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
-    if not Path(folder).is_dir():
-        raise PostError(f"SIGNOFF_DIR {folder} is not a folder")
-    return Path(folder)
-
 
 def load(name, *columns):
-    data = waves.read(run_folder() / f"{name}.txt")
+    data = waves.read(waves.run_folder() / f"{name}.txt")
     data.require("time", *columns)
     return data
 
@@ -307,14 +297,7 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"docub.post {bench}: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures:
-        if not np.isfinite(value):
-            print(f"docub.post {bench}: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.7g}")
-    return 0
+    return waves.print_figures(f"docub.post {bench}", figures)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Waveform files written by ngspice's wrdata, and sampling at clock edges."""
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -134,3 +136,25 @@ def sample_before(time, signal, edges, lead=SAMPLE_LEAD):
     if at.size and (at[0] < time[0] or at[-1] > time[-1]):
         raise WaveformError("sampling instant outside the waveform")
     return np.interp(at, time, np.asarray(signal, dtype=float))
+
+
+# Run folder and figures of a bench's post script
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveformError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise WaveformError(f"SIGNOFF_DIR {folder} is not a folder")
+    return Path(folder)
+
+
+def print_figures(program, figures):
+    """Print 'name = value' lines, or fail on the first value that is not finite. Returns the exit code."""
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"{program}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.7g}")
+    return 0

@@ -5,7 +5,7 @@ from scipy.signal import lfilter
 from docub import measure
 
 from docub.measure import (MeasurementError, carrier_gain, regression_gain, ring_fit,
-                           settling_time, step_index, thd_dbc)
+                           step_index, thd_dbc)
 
 FS = 200e3
 H_D, A1_D, A2_D = 0.029975, 1.845096, 0.940049
@@ -178,68 +178,6 @@ def test_thd_counts_ninth_but_not_tenth_harmonic():
 def test_thd_rejects_bad_input(samples, f_carrier):
     with pytest.raises(MeasurementError):
         thd_dbc(samples, FS, f_carrier)
-
-
-# Step settling
-
-def exponential_steps(edges, count=6000, stop=12e-6):
-    """Input steps at each (time, level, tau); the output follows each with its own tau."""
-    time = np.linspace(0, stop, count + 1)
-    before = 0.3
-    vin = np.full(time.size, before)
-    vout = np.full(time.size, before)
-    for edge, new, tau in edges:
-        after = time >= edge
-        vin[after] = new
-        vout[after] = new + (before - new) * np.exp(-(time[after] - edge) / tau)
-        before = new
-    return time, vin, vout
-
-
-@pytest.mark.parametrize("taus", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
-def test_settling_each_edge_in_order(taus):
-    time, vin, vout = exponential_steps([(1e-6, 0.8, taus[0]), (6e-6, 0.3, taus[1])])
-    expected = np.array(taus) * np.log(1e3)
-    assert settling_time(time, vin, vout) == pytest.approx(expected, rel=5e-3)
-
-
-def test_settling_tolerance_scales():
-    time, vin, vout = exponential_steps([(1e-6, 0.8, 0.2e-6)])
-    assert settling_time(time, vin, vout, tol=1e-2) == pytest.approx([0.2e-6 * np.log(100)],
-                                                                    rel=5e-3)
-
-
-def test_settling_takes_the_last_exit_from_the_band():
-    time = np.linspace(0, 5e-6, 50001)
-    vin = np.where(time >= 1e-6, 0.8, 0.3)
-    vout = np.interp(time, [0, 1e-6, 1.5e-6, 2.95e-6, 3.0e-6, 3.1e-6, 3.15e-6, 5e-6],
-                     [0.3, 0.3, 0.8, 0.8, 0.8015, 0.8015, 0.8, 0.8])
-    assert settling_time(time, vin, vout) == pytest.approx([2.1333e-6], rel=1e-3)
-
-
-def test_settling_rejects_output_still_moving():
-    time = np.linspace(0, 5e-6, 5001)
-    vin = np.where(time >= 1e-6, 0.8, 0.3)
-    vout = np.where(time >= 1e-6, 0.8 + 0.01 * (time - 1e-6) / 4e-6 * np.sin(3e7 * time), 0.3)
-    with pytest.raises(MeasurementError, match="not settled"):
-        settling_time(time, vin, vout)
-
-
-@pytest.mark.parametrize("case", ["flat input", "flat output", "lengths", "nan", "short"])
-def test_settling_rejects_bad_input(case):
-    time, vin, vout = exponential_steps([(1e-6, 0.8, 0.1e-6)])
-    if case == "flat input":
-        vin = np.full(time.size, 0.5)
-    elif case == "flat output":
-        vout = np.full(time.size, 0.3)
-    elif case == "lengths":
-        vout = vout[:-1]
-    elif case == "nan":
-        vout[100] = np.nan
-    elif case == "short":
-        time, vin, vout = time[:2], vin[:2], vout[:2]
-    with pytest.raises(MeasurementError):
-        settling_time(time, vin, vout)
 
 
 # Regression gain
