@@ -2,7 +2,7 @@
 
 Docub is a switched-capacitor bandpass biquad built only from unity-gain amplifiers (UGAs). It picks the 10 kHz carrier out of a resolver or LVDT pickup with a Q of 5 and unity gain at the centre, clocked at 200 kHz by two non-overlapping phases from the host. It is designed on IHP SG13G2 for a 1.08 to 1.32 V core supply over -40 to 105 C.
 
-A UGA needs little headroom but has no virtual ground, so every plate and switch parasitic at its input moves the poles. We use the composite delay-and-add realization of the bilinear bandpass and size its MIM capacitors with the parasitic-tolerant minimum-capacitance algorithm (Raut, *Some Design and Analysis Techniques for Practical SC Sampled Data Filters Using Unity Gain Amplifiers*, sections 4.3 and 4.4). The solver in `docub/solver.py` puts the input-node parasitics and the UGA gains into the charge equations of the switching table and solves the capacitors so that hD, a1D and a2D hold exactly, with the unit capacitance set by a kT/C budget.
+A UGA needs little headroom but has no virtual ground, so every plate and switch parasitic at its input moves the poles. We use the composite delay-and-add realization of the bilinear bandpass and size its MIM capacitors with the parasitic-tolerant minimum-capacitance algorithm (Raut, *Some Design and Analysis Techniques for Practical SC Sampled Data Filters Using Unity Gain Amplifiers*, sections 4.3 and 4.4). The solver in `docub/solver.py` puts the input-node and top-plate parasitics, the switch charge that each phase end leaves on an input node (a fixed part and a slope against level, from the switch_charge bench) and the UGA gains into the charge equations of the switching table. It solves the capacitors so that hD, a1D and a2D hold exactly, with the unit capacitance set by a kT/C budget, and reports how f0 and Q move with each switch-charge term.
 
 ## Block diagram
 

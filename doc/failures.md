@@ -52,4 +52,9 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Simulation time.** The first whole-filter run took 2.8 s of CPU for each microsecond, so a 1.5 ms transient would take 70 minutes. The PSP devices dominate, and the test control's eleven registers were 45% of the transistors. We cut the registers to seven by decoding the outputs from the synchroniser, shortened every filter transient to 0.42 ms or less, and fit the decaying start-up mode together with the carrier instead of waiting for it to die out.
 
-**Time step too small.** ngspice stops whole-filter transients with 'timestep too small' at a phase edge. First it struck in every run longer than about 0.15 ms at typical, with the kit's plain standard-cell netlists, which carry no capacitance on the flip-flops' inner nodes. The test control's gate netlist is now .included by the top level, so its kit cells are the benches' own cells and run from their extracted layout (parasitics = "c"), and abstol is 1e-13 instead of 1e-12. A bench input above the ramping supply caused some of the early stops, so the supply now ramps in 0.5 us, before the first clock edge, and every bench input follows it. The stops remain at fast_hot (20.8 us, the PH2 edge where the filter leaves its parked state) and at slow_cold (38 and 101 us), so those corners' whole-filter rows are unmeasured and stand on the pending list. Among the tolerances we tried on a 30 us run at slow_cold, chgtol = 1e-16 also ran clean but took 2.5 times the time points, and gmin = 1e-10 ran clean, but by our estimate it leaks the floating input nodes by about 0.1% a phase, enough to move Q by about 10%, so we left it out. On the fast_hot stop at 20.8 us, run to 25 us, chgtol = 1e-15 and 1e-16 ran clean (2041 and 3168 time points), while vntol = 1e-7 did not. chgtol = 1e-15 is the next thing to try in the configuration; it has not been run on the whole sign-off.
+**Time step too small.** ngspice stops whole-filter transients with 'timestep too small' at a phase edge. First it struck in every run longer than about 0.15 ms at typical, with the kit's plain standard-cell netlists, which carry no capacitance on the flip-flops' inner nodes. The test control's gate netlist is now .included by the top level, so its kit cells are the benches' own cells and run from their extracted layout (parasitics = "c"), and abstol is 1e-13 instead of 1e-12. A bench input above the ramping supply caused some of the early stops, so the supply now ramps in 0.5 us, before the first clock edge, and every bench input follows it. With the first phase driver the stops remained at fast_hot (20.8 us, the PH2 edge where the filter leaves its parked state) and at slow_cold (38 and 101 us). Among the tolerances we tried on a 30 us run at slow_cold, chgtol = 1e-16 also ran clean but took 2.5 times the time points, and gmin = 1e-10 ran clean, but by our estimate it leaks the floating input nodes by about 0.1% a phase, enough to move Q by about 10%, so we left it out. On the fast_hot stop at 20.8 us, run to 25 us, chgtol = 1e-15 and 1e-16 ran clean (2041 and 3168 time points), while vntol = 1e-7 did not. The next entry gives the settings we use now.
+
+**Time step too small with the three-step phase driver.** With the new phase driver, whose lines switch in about 0.2 ns, gear integration stopped the ring at typical at 143.5 us and the switch_charge bench at 59.5 us, each at a phase edge, whatever chgtol we gave it (1e-15, 1e-16, or rshunt = 1e15). The stops moved with every tolerance and never pointed at one node or device, so we did not find a cause in the circuit. Trapezoidal integration with abstol = 1e-13 and chgtol = 1e-15 ran the ring, the switch_charge bench and uga_settle at typical to their ends. Gear with trtol = 1 and no chgtol also ran the ring, and read 10.437 kHz and Q = 6.340 against 10.441 kHz and 6.357 with trapezoidal integration. reltol stays at 1e-4, because at 1e-3 the carrier gain at typical moved by 0.040 and Q by 0.68, four times a tenth of their windows, for 7 to 9% less CPU time.
+
+**The bench terms alone do not predict the filter's poles.** With the capacitors solved before this change, the transistor ring at typical read 10.441 kHz and Q = 6.357. The charge equations with the node_cap parasitics and the switch_charge terms at typical give 9.921 kHz and Q = 7.95 for the same capacitors. The terms of the largest switch charges are mostly a top plate's parasitic times a jump of 100 to 250 mV in the gap, so they move with that parasitic's estimate. Until the cause is found, the sizing request carries a fitted remainder on each input node (79 fF at x1 and 23 fF at x2) that makes the charge equations give the ring's f0 and Q for those capacitors, and the capacitors are solved again with it.
+
