@@ -52,48 +52,34 @@ Each line is fully off before the next one starts to fall, at every corner. The 
 
 ## Results
 
-The table comes from the sign-off run of commit 4ac9628 in a clean clone (`.ci/run`), whose verdict was SIGNOFF FAIL because that run's pending list still lacked four of the rows it missed. signoff/pending now holds every row that run missed, with its figure.
-Every figure is simulated on the schematic netlists, with junction areas and estimated wire loads; no block is drawn yet, and the real-number model does not exist yet. Rows not met stand in signoff/pending with their reasons.
+The table comes from the sign-off run of commit 48a29f9 in a clean clone (`.ci/run`). Every figure is simulated on the schematic netlists, with junction areas and estimated wire loads. No block is drawn yet, and the real-number model does not exist yet. Rows not met stand in signoff/pending with their reasons.
 
-The main function is not met yet. At typical the carrier gain is 1.287, and the step response does not fit one damped mode, so the transistor filter's poles still differ from the solved ones. At fast_hot and slow_cold ngspice stops the whole-filter transients with 'timestep too small', so those corners are unmeasured. The test-mode gain agrees with the in-filter gain within 0.018% (UGA1) and 0.002% (UGA2) at typical and slow_cold, and the offset, settling, stability, start-up and power rows are met.
+The main function is not met yet. After the three-step phase ends and the re-solve, the carrier gain at typical is 0.9347 against a window of 0.95 to 1.05 (it was 1.287 with the first switching, and 1.079 with the new switching on the old capacitors). The ring at typical and slow_cold, and the carrier and test-mode runs at slow_cold, still stop with 'timestep too small' at PH2 edges, so those figures are not measured. The switch-charge budget rows and the UGA input-capacitance spread are missed by the margins below. Settling, stability, start-up, offset, power and the test-mode gain at typical and fast_hot are met.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | at least 0.95, at most 1.05 V/V | 1.2865 | typical | missed on the schematic |
-| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, within 1 dB at every corner | at least 0.89, at most 1.12 V/V |  | - | not measured |
-| centre frequency fitted from the step-response ringing | at least 9.7, at most 10.3 kHz |  | - | not measured |
-| pole Q fitted from the step-response ringing | at least 4.2, at most 5.8  |  | - | not measured |
-| centre frequency within 1.5% at every corner | at least 9.85, at most 10.15 kHz |  | - | not measured (stretch) |
-| UGA gain as operated at each input level from 0.15 V to VDD - 0.15 V, 1.08 V | at least 0.99, at most 1 V/V | 1.0046 | slow_cold temp=-40 vdd=1.08 sample 168 | missed on the schematic |
-| UGA offset sigma, untrimmed | at most 4 mV | 3.847 | slow_cold temp=105 vdd=1.08, sigma of 200 samples | met on the schematic |
-| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 0.9745 | slow_cold | met on the schematic |
-| loop phase margin of every feedback amplifier with its real loads: each UGA in each phase, the VCM buffer, the test-mode loop | at least 50 deg | 58.996 | fast_hot | met on the schematic |
-| time from VDD reaching 90% to the bias current within 10% of its final value, fast and slow ramps | at most 20 us | 1.2608 | slow_cold | met on the schematic |
-| test-mode gain against the DC gain of the same UGA in the running filter, UGA1 and UGA2 | at most 0.2 % |  | - | not measured |
-| supply power of the running filter | at most 300 uW | 248.04 | typical | met on the schematic |
-| THD at VOUT with a 0.8 Vpp carrier at 1.2 V | at most -60 dBc |  | - | not measured (stretch) |
-| f0 of the real-number model against the transistors, at the same corner | at most 1 % |  | - | not measured |
-| failed checks of the self-checking bench around the test control | at most 0  |  | - | not measured |
-| outputs left unknown after reset in Icarus | at most 0  |  | - | not measured |
-| setup slack of the routed test control at the slow and fast Liberty corners, 5% derate | at least 0 ns |  | - | not measured |
-| hold slack of the routed test control at the slow and fast Liberty corners, 5% derate | at least 0 ns |  | - | not measured |
-| routing and antenna violations of the routed test control | at most 0  |  | - | not measured |
+| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 0.9347 | typical | missed on the schematic |
+| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.7269 | fast_hot (slow_cold stopped at 128.5 us) | missed on the schematic |
+| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 10.544 | fast_hot (typical and slow_cold stopped) | missed on the schematic |
+| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 4.198 | fast_hot (typical and slow_cold stopped) | missed on the schematic |
+| UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98475 and 1.00601 | 800 mismatch samples | missed on the schematic |
+| UGA offset sigma, untrimmed | at most 4 mV | 3.847 | slow_cold, 105 C, 200 samples | met on the schematic |
+| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.1435 | slow_cold, UGA1 in PH2 | met on the schematic |
+| loop phase margin of every feedback amplifier | at least 50 deg | 54.74 | fast_hot, UGA1 in PH1 | met on the schematic |
+| start-up time of the bias, fast and slow ramps | at most 20 us | 1.358 | worst of the three corners | met on the schematic |
+| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0831 | fast_hot, UGA1 (slow_cold stopped at 48.5 us) | met at typical and fast_hot |
+| supply power of the running filter | at most 300 uW | 248.4 | typical | met on the schematic |
+| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 22.64 | fast_hot (slow_cold stopped at 101.8 us) | missed on the schematic |
+| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 7.08 | fast_hot | missed on the schematic |
+| UGA input capacitance spread over the swing (project row) | at most 8 fF | 22.19 | typical | missed on the schematic |
+
+The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The THD stretch row is printed by the same run and gates nothing.
 
 ### CPU time
 
-Each bench's CPU time in that run, taken from its run folders (one thread each, 8 runs at a time). The whole CI run took 36 minutes (2165 s) on 8 cores.
+Each bench's time in that run, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). A run that stopped early counts only up to its stop.
 
-| Bench | Runs | CPU minutes | Longest run, minutes |
-|---|---|---|---|
-| bias_start | 3 | 0.8 | 0.3 |
-| carrier | 3 | 29.0 | 21.8 |
-| power | 1 | 8.5 | 8.5 |
-| ring | 3 | 23.6 | 20.8 |
-| testmode | 3 | 31.1 | 15.5 |
-| thd | 1 | 15.2 | 15.2 |
-| uga_dc | 800 | 102.7 | 0.3 |
-| uga_loop | 3 | 3.1 | 1.5 |
-| uga_settle | 1 | 0.2 | 0.2 |
+CPUTABLE
 
 ## Getting started
 

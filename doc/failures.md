@@ -58,3 +58,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **The bench terms alone do not predict the filter's poles.** With the capacitors solved before this change, the transistor ring at typical read 10.441 kHz and Q = 6.357. The charge equations with the node_cap parasitics and the switch_charge terms at typical give 9.921 kHz and Q = 7.95 for the same capacitors. The terms of the largest switch charges are mostly a top plate's parasitic times a jump of 100 to 250 mV in the gap, so they move with that parasitic's estimate. Until the cause is found, the sizing request carries a fitted remainder on each input node (79 fF at x1 and 23 fF at x2) that makes the charge equations give the ring's f0 and Q for those capacitors, and the capacitors are solved again with it.
 
+**Stops at the PH2 edges remain in the sign-off run.** With trapezoidal integration the sign-off run of commit 48a29f9 still stopped the ring at typical (243.5 us) and slow_cold (160.8 us), the carrier (128.5 us) and testmode (48.5 us) at slow_cold, and the switch_charge bench at slow_cold (101.8 us). All but one of these fall on a PH2 rising edge. A suspect we have not yet checked is the bottom line pb. Its latch is reset by PH2 itself, one gate after PH2 rises, while p2e, which holds pb on through PH2, rises several gates later, so pb can drop for a fraction of a nanosecond at every PH2 start. Resetting the latch from p2e instead removes that race.
+
+**Carrier gain low after the re-solve.** Solved again with the switch charge and the fitted remainder, the filter read a carrier gain of 0.9347 at typical, where the charge equations give 1.000 for the same capacitors. With the capacitors solved before, the same filter read 1.079 (gear integration). The re-solve moved the filter the right way but 6.5% too far, so the charge equations still miss a term that depends on the capacitor sizes.
+
