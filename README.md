@@ -73,13 +73,27 @@ The main function is not met yet. After the three-step phase ends and the re-sol
 | spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 7.08 | fast_hot | missed on the schematic |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 22.19 | typical | missed on the schematic |
 
-The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The THD stretch row is printed by the same run and gates nothing.
+The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The THD stretch row read -42.2 dBc at typical in the same run, against -60 dBc, and gates nothing.
 
 ### CPU time
 
 Each bench's time in that run, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). A run that stopped early counts only up to its stop.
 
-CPUTABLE
+| Bench | Runs | Minutes | Longest run, minutes |
+|---|---|---|---|
+| bias_start | 3 | 0.4 | 0.1 |
+| carrier | 3 | 72.3 | 31.3 |
+| power | 1 | 12.0 | 12.0 |
+| ring | 3 | 52.4 | 18.9 |
+| switch_charge | 3 | 25.2 | 10.1 |
+| testmode | 3 | 49.8 | 23.1 |
+| thd | 1 | 27.2 | 27.2 |
+| uga_cin | 3 | 0.5 | 0.2 |
+| uga_dc | 800 | 59.3 | 0.2 |
+| uga_loop | 3 | 1.8 | 0.9 |
+| uga_settle | 1 | 4.2 | 4.2 |
+
+The whole CI run took 50 minutes (2988 s) on 8 cores and 304 CPU minutes, against an aim of 30 minutes and 200 CPU minutes. The three-step phase driver's 0.2 ns edges raised the cost of a whole-filter run to about 5 s of CPU per simulated microsecond at the corners, so this aim is not met yet.
 
 ## Getting started
 
