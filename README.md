@@ -39,7 +39,7 @@ A UGA needs little headroom but has no virtual ground, so every plate and switch
 
 A UGA input is not a virtual ground, so the channel charge that a gate leaves on x1 or x2 as it opens moves with the signal level and shifts the poles. Each phase therefore ends in three steps on three lines of its own. The VCM line (p1e, p2e) opens first, and at the end of PH2 the bottom line pb opens with it and releases the bottoms of Cs1 and Cs2 from VSS. The node line (p1n, p2n) opens next. It carries only the gates between an input node and a capacitor top, while that capacitor's far plate is still held, and half-size dummies on the node side of those gates take up the node's share of their channel charge. The signal line (p1, p2) opens last, onto capacitors whose other plate is already released. The tops of Co2, C5 and C6 share both states (VCM in PH1, x2 in PH2), so they form one net, t2, joined to x2 by a single half-size gate. The chopper is latched through PH2 and flips one delay after the PH2 signal line has opened, inside the gap.
 
-The table gives each line's 50% falling edge after the falling edge of its phase, from the edges bench at typical in this tree. Every line rises about 200.6 to 200.9 ns after the other phase's fall.
+The table gives each line's 50% falling edge after the falling edge of its phase, from one run of the edges bench at typical on these circuits, made before the capacitors were solved again. Every line rises about 200.6 to 200.9 ns after the other phase's fall.
 
 | Step | PH1 end | PH2 end |
 |---|---|---|
@@ -48,7 +48,7 @@ The table gives each line's 50% falling edge after the falling edge of its phase
 | Signal line (p1, p2) | 29.14 ns | 29.18 ns |
 | Chopper flip (ch) | | 43.59 ns |
 
-Each line is fully off before the next one starts to fall, at every corner. The widest margin is at slow_cold and the narrowest at fast_hot, where the node line starts 11 ns after the VCM line has opened.
+Each line is fully off before the next one starts to fall in runs of the edges bench at all three corners, made before the C3 bottom switches were widened. The widest margin is at slow_cold and the narrowest at fast_hot, where the node line starts 11 ns after the VCM line has opened.
 
 ## Results
 
