@@ -24,7 +24,7 @@ xco1_top_vcm_1 co1_top vcm p1e p1e_b vdd vss tg
 xco1_top_x1_0 co1_top x1 p2n p2n_b vdd vss tg
 xco1_top_x1_1 co1_top x1 p2n p2n_b vdd vss tg
 
-* C3, four units for 4 kohm: samples o2 in PH1, between x1 and o1 in PH2
+* C3, four units a side for about 4 kohm, 2 kohm to o1: samples o2 in PH1, between x1 and o1 in PH2
 xc3_top_o2_0 c3_top o2 p1 p1_b vdd vss tg
 xc3_top_o2_1 c3_top o2 p1 p1_b vdd vss tg
 xc3_top_o2_2 c3_top o2 p1 p1_b vdd vss tg

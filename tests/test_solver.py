@@ -121,15 +121,21 @@ def test_minimum_is_minimum():
 
 # Exact coefficients with parasitics and finite gain
 
-def test_solved_design_holds_in_independent_simulation(solved):
-    b0, b1, b2, a1, a2 = identify(solved.caps, PARASITICS, GAINS)
-    c = solved.coefficients
+def assert_target(sizing, parasitics):
+    """The independent simulation of the sized design gives hD, a1D and a2D to 1e-9, and returns b1."""
+    b0, b1, b2, a1, a2 = identify(sizing.caps, parasitics, GAINS)
+    c = sizing.coefficients
     assert b0 / c.hd == pytest.approx(1, abs=1e-9)
     assert b2 / c.hd == pytest.approx(-1, abs=1e-9)
     assert a1 == pytest.approx(c.a1d, abs=1e-9)
     assert a2 == pytest.approx(c.a2d, abs=1e-9)
+    return b1
+
+
+def test_solved_design_holds_in_independent_simulation(solved):
+    b1 = assert_target(solved, PARASITICS)
     # b1 comes from the memory of x2 and no capacitor of this topology cancels it, so it is only bounded
-    assert 0 < -b1 < 5e-3 * c.hd
+    assert 0 < -b1 < 5e-3 * solved.coefficients.hd
     assert solver.charge_model(solved.caps, PARASITICS, GAINS).coefficients()[1] == pytest.approx(b1, rel=1e-6)
 
 
@@ -216,16 +222,11 @@ def test_zero_switch_charge_reproduces_result(solved):
 
 def test_switch_charge_design_holds_in_independent_simulation(solved_with_charge, solved):
     parasitics = with_charge(PARASITICS)
-    b0, b1, b2, a1, a2 = identify(solved_with_charge.caps, parasitics, GAINS)
-    c = solved_with_charge.coefficients
-    assert b0 / c.hd == pytest.approx(1, abs=1e-9)
-    assert b2 / c.hd == pytest.approx(-1, abs=1e-9)
-    assert a1 == pytest.approx(c.a1d, abs=1e-9)
-    assert a2 == pytest.approx(c.a2d, abs=1e-9)
+    assert_target(solved_with_charge, parasitics)
     # The slopes must have moved the design, or the test shows nothing
     assert abs(solved_with_charge.caps["c5"] / solved.caps["c5"] - 1) > 1e-3
     b0, b1, b2, a1, a2 = identify(solved.caps, parasitics, GAINS)
-    assert abs(a2 - c.a2d) > 1e-4
+    assert abs(a2 - solved.coefficients.a2d) > 1e-4
 
 
 def test_offset_from_fixed_charge_in_independent_simulation(solved_with_charge):
