@@ -60,6 +60,12 @@ let high = 0.9 * supply
 meas tran ph1_fall when v(ph1)=$&half fall=1 from=8u
 meas tran ph2_fall when v(ph2)=$&half fall=1 from=10u
 
+* pb stays on as PH2 starts, before the PH2 VCM line takes over
+meas tran ph2_rise when v(ph2)=$&half rise=1 from=8u
+let window_end = ph2_rise + 50n
+meas tran pb_start_low min v(pb) from=$&ph2_rise to=$&window_end
+echo "pb_ph2_start_min_v = $&pb_start_low"
+
 * end of PH1
 meas tran p1e_fall when v(p1e)=$&half fall=1 from=$&ph1_fall
 let p1e_fall_ns = (p1e_fall - ph1_fall) * 1e9

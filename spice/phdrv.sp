@@ -78,14 +78,14 @@ Xclear clear clear_b vdd vss phdrv_inv
 Xph1 ph1 run_late vdd clear_b p1 p1_b p1n p1n_b p1e p1e_b done1_b vdd vss phdrv_phase
 Xph2 ph2 run_late clear_b vdd p2 p2_b p2n p2n_b p2e p2e_b done2_b vdd vss phdrv_phase
 
-* Bottom line: set as PH1 starts or while parked, cleared by PH2, and held on through PH2 until
-* its VCM line opens
+* Bottom line: set as PH1 starts or while parked, and cleared once the PH2 VCM line is on, which
+* then holds it through PH2 until it opens. Clearing it from PH2 itself would let it drop for a
+* few gate delays at every PH2 start.
 Xph1_gate ph1 run_late gated1_b vdd vss phdrv_nand
 Xset gated1_b clear_b set vdd vss phdrv_nand
 Xset_b set set_b vdd vss phdrv_inv
-Xph2_gate ph2 run_late gated2_b vdd vss phdrv_nand
 Xlatch_q set_b kept_b kept vdd vss phdrv_nand
-Xlatch_qb gated2_b kept kept_b vdd vss phdrv_nand
+Xlatch_qb p2e_b kept kept_b vdd vss phdrv_nand
 Xbottom kept_b p2e_b bottom vdd vss phdrv_nand
 Xbottom_b bottom bottom_b vdd vss phdrv_inv
 * two NMOS gates of 4 um
