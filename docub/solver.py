@@ -485,6 +485,11 @@ def realize(capacitance, unit):
             pieces = pieces[:-1]
             rest_side = _square_for(rest + cell)
         pieces.append((rest_side, rest_side))
+    elif rest > 0 and count:
+        # A rest too small for a square of its own goes into the last unit, since the filter moves by
+        # several percent for 0.1% on some capacitors.
+        grown = _square_for(rest + cell)
+        pieces[-1] = (grown, grown)
     return pieces
 
 

@@ -416,6 +416,17 @@ def test_realized_capacitors(solved):
     assert len(solver.realize(solved.caps["c1"], solved.unit)) == 1
 
 
+def test_small_rest_goes_into_the_last_unit():
+    unit = 135e-15
+    cell = solver.mim_capacitance(*solver.realize(unit, unit)[0])
+    for value in (21 * cell + 0.01 * cell, 21 * cell + 0.3 * cell, 3 * cell + 1e-18):
+        pieces = solver.realize(value, unit)
+        built = sum(solver.mim_capacitance(*piece) for piece in pieces)
+        assert built == pytest.approx(value, abs=0.1e-15)
+    assert len(solver.realize(21 * cell + 0.01 * cell, unit)) == 21
+    assert len(solver.realize(21 * cell + 0.3 * cell, unit)) == 22
+
+
 def test_main_writes_netlists_and_record(tmp_path):
     status = solver.main(["tests/cases/sizing_request.toml", "--netlists", str(tmp_path), "--record", str(tmp_path / "record.md")])
     assert status == 0
