@@ -62,10 +62,10 @@ xb_fb4 load_b inn_b vdd vss vdd vss tg
 xb_s11 load_b cs1_top_b vdd vss vdd vss tg
 xb_s12 load_b cs1_top_b vdd vss vdd vss tg
 Xb_cs1 cs1_top_b vss cap_cmim w=65.8u l=65.8u
-xb_s31 load_b c3_bottom_b vdd vss vdd vss tg
-xb_s32 load_b c3_bottom_b vdd vss vdd vss tg
-xb_s33 load_b c3_bottom_b vdd vss vdd vss tg
-xb_s34 load_b c3_bottom_b vdd vss vdd vss tg
+xb_s31 load_b c3_bottom_b vdd vss vdd vss tg wn=2u wp=5u
+xb_s32 load_b c3_bottom_b vdd vss vdd vss tg wn=2u wp=5u
+xb_s33 load_b c3_bottom_b vdd vss vdd vss tg wn=2u wp=5u
+xb_s34 load_b c3_bottom_b vdd vss vdd vss tg wn=2u wp=5u
 Xb_c3 c3_top_b c3_bottom_b cap_cmim w=112u l=112u
 xb_s35 c3_top_b inp_b vdd vss vdd vss tg
 xb_s36 c3_top_b inp_b vdd vss vdd vss tg

@@ -17,6 +17,10 @@ xcs1_top_o1_0 cs1_top o1 p2 p2_b vdd vss tg
 xcs1_top_o1_1 cs1_top o1 p2 p2_b vdd vss tg
 * at VSS the channel charge does not depend on the signal, 0.2 kohm against 4.4 pF
 Xcs1_bottom cs1_bottom pb vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* Plate-side dummies, half a unit for each o1 unit. With pb open the plate pair floats on its
+* parasitics, so the o1 switch's channel would otherwise split onto it and follow the level.
+xdummy_cs1_top_0 cs1_top cs1_top p2_b p2 vdd vss tg wn=0.5u wp=1.25u
+xdummy_cs1_top_1 cs1_top cs1_top p2_b p2 vdd vss tg wn=0.5u wp=1.25u
 
 * Co1, two units: reset in PH1, onto x1 in PH2
 xco1_top_vcm_0 co1_top vcm p1e p1e_b vdd vss tg
@@ -29,6 +33,12 @@ xc3_top_o2_0 c3_top o2 p1 p1_b vdd vss tg
 xc3_top_o2_1 c3_top o2 p1 p1_b vdd vss tg
 xc3_top_o2_2 c3_top o2 p1 p1_b vdd vss tg
 xc3_top_o2_3 c3_top o2 p1 p1_b vdd vss tg
+* Plate-side dummies, half a unit for each o2 unit. The bottom has left VCM on p1e, so the top
+* floats with it when p1 opens.
+xdummy_c3_top_0 c3_top c3_top p1_b p1 vdd vss tg wn=0.5u wp=1.25u
+xdummy_c3_top_1 c3_top c3_top p1_b p1 vdd vss tg wn=0.5u wp=1.25u
+xdummy_c3_top_2 c3_top c3_top p1_b p1 vdd vss tg wn=0.5u wp=1.25u
+xdummy_c3_top_3 c3_top c3_top p1_b p1 vdd vss tg wn=0.5u wp=1.25u
 xc3_bottom_vcm_0 c3_bottom vcm p1e p1e_b vdd vss tg
 xc3_bottom_vcm_1 c3_bottom vcm p1e p1e_b vdd vss tg
 xc3_bottom_vcm_2 c3_bottom vcm p1e p1e_b vdd vss tg

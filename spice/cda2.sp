@@ -19,6 +19,8 @@ xcs2_top_x2 cs2_top x2 p1n p1n_b vdd vss tg
 xcs2_top_o2 cs2_top o2 p2 p2_b vdd vss tg
 * at VSS the channel charge does not depend on the signal
 Xcs2_bottom cs2_bottom pb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* plate-side dummy, half the o2 unit, since the plate pair floats once pb has opened
+xdummy_cs2_top cs2_top cs2_top p2_b p2 vdd vss tg wn=0.5u wp=1.25u
 
 * Tops of Co2, C5 and C6 as one net: reset in PH1, onto x2 in PH2. The charge between the three
 * flows through metal, so the gate to x2 only charges the input node and is half a unit.
