@@ -37,18 +37,18 @@ A UGA needs little headroom but has no virtual ground, so every plate and switch
 
 ## Phase ends
 
-A UGA input is not a virtual ground, so the channel charge that a gate leaves on x1 or x2 as it opens moves with the signal level and shifts the poles. Each phase therefore ends in three steps on three lines of its own. The VCM line (p1e, p2e) opens first, and at the end of PH2 the bottom line pb opens with it and releases the bottoms of Cs1 and Cs2 from VSS. The node line (p1n, p2n) opens next. It carries only the gates between an input node and a capacitor top, while that capacitor's far plate is still held, and half-size dummies on the node side of those gates take up the node's share of their channel charge. The signal line (p1, p2) opens last, onto capacitors whose other plate is already released. The tops of Co2, C5 and C6 share both states (VCM in PH1, x2 in PH2), so they form one net, t2, joined to x2 by a single half-size gate. The chopper is latched through PH2 and flips one delay after the PH2 signal line has opened, inside the gap.
+A UGA input is not a virtual ground, so the channel charge that a gate leaves on x1 or x2 as it opens moves with the signal level and shifts the poles. Each phase therefore ends in three steps on three lines of its own. The VCM line (p1e, p2e) opens first, and at the end of PH2 the bottom line pb opens with it and releases the bottoms of Cs1 and Cs2 from VSS. The node line (p1n, p2n) opens next. It carries only the gates between an input node and a capacitor top, while that capacitor's far plate is still held, and half-size dummies on the node side of those gates take up the node's share of their channel charge. The signal line (p1, p2) opens last, onto capacitors whose other plate is already released. Where such a plate pair joins an input node in the next phase (Cs1, Cs2 and C3), half-size dummies on the plate side of the signal gate take up the share of its channel charge that would stay on the floating pair. The tops of Co2, C5 and C6 share both states (VCM in PH1, x2 in PH2), so they form one net, t2, joined to x2 by a single half-size gate. The chopper is latched through PH2 and flips one delay after the PH2 signal line has opened, inside the gap. The latch of pb is cleared once the PH2 VCM line is on, so pb stays on through the PH2 start.
 
-The table gives each line's 50% falling edge after the falling edge of its phase, from one run of the edges bench at typical on these circuits, made before the capacitors were solved again. Every line rises about 200.6 to 200.9 ns after the other phase's fall.
+The table gives each line's 50% falling edge after the falling edge of its phase, from one run of the edges bench at typical on these circuits with gear integration. Every line rises about 200.6 to 201.0 ns after the other phase's fall, and pb stays above 1.199 V through the PH2 start.
 
 | Step | PH1 end | PH2 end |
 |---|---|---|
-| VCM line (p1e, p2e), and pb at the end of PH2 | 0.73 ns | 0.67 ns (pb 0.84 ns) |
+| VCM line (p1e, p2e), and pb at the end of PH2 | 0.73 ns | 0.68 ns (pb 0.85 ns) |
 | Node line (p1n, p2n) | 14.84 ns | 14.85 ns |
-| Signal line (p1, p2) | 29.14 ns | 29.18 ns |
-| Chopper flip (ch) | | 43.59 ns |
+| Signal line (p1, p2) | 29.18 ns | 29.21 ns |
+| Chopper flip (ch) | | 43.60 ns |
 
-Each line is fully off before the next one starts to fall in runs of the edges bench at all three corners, made before the C3 bottom switches were widened. The widest margin is at slow_cold and the narrowest at fast_hot, where the node line starts 11 ns after the VCM line has opened.
+Each line was fully off before the next one started to fall in runs of the edges bench at all three corners, made before the C3 bottom switches were widened and the plate-side dummies added. The widest margin is at slow_cold and the narrowest at fast_hot, where the node line starts 11 ns after the VCM line has opened.
 
 ## Results
 

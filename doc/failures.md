@@ -14,6 +14,8 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Gain above 1.000 under mismatch.** In nine seeds at slow_cold, the mean of the two chop states exceeded 1.000 at some level by 0.00007 to 0.0016. Chopping cancels the pair-to-pair step only to first order, and the two chop states take over at levels about one offset apart. This is open and stands on the pending list.
 
+**Operating point of the mismatch runs at -40 C.** In 14 of 40 mismatch samples of uga_dc at slow_cold, ngspice reached the operating point only through its transient fallback. The bias block and the UGA each converge alone in all 40 samples, a VDD sweep up and back shows no second state, and the start-up device sits at a VGS of about -0.35 V in the running state, so the circuit has one operating point. The trouble is numerical. Newton's first step from the all-zero start gives NaN, gmin stepping stalls near 1e-8 S and source stepping near 4% of the supplies. A nodeset on one node, rshunt, KLU or another pivot threshold only moved the failures to other samples. Where a sample ran both ways, the offset agreed within 0.5 uV and the judged gain within 2e-6, so the bench is unchanged.
+
 **UGA1 settling in PH2 at slow_cold.** Stepped inside its own section, with C3 between x1 and o1, UGA1 settled to 0.1% in 1.63 us against the 1.5 us limit. The settling was exponential, not slewing. At 1.08 V, slow and cold, both ends of the 0.5 V step lie where only one input pair conducts, so the UGA runs on half its gm, and the C3 feedback stretches that time constant about 3.9 times. The down-step near 0.29 V was slowest. We reduced the Miller capacitors from 26 to 22 um and doubled the C3 switches between its bottom plate and o1. The worst figure is now 1.14 us, and the worst loop phase margin 54.7 degrees (UGA1 in PH1 at fast_hot). A 20 um Miller capacitor gave 0.92 us but only 50.8 degrees.
 
 ## VCM buffer
@@ -38,7 +40,9 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Dummies half defeated by line skew.** The complement line ran one inverter ahead of the true line, so each dummy formed its channel while its switch was still on. The complement's final is now driven through an always-on gate, and the two lines cross mid-supply within 40 ps.
 
-**Released plates still take the signal switches' charge.** Releasing the far plate first does not make the last switch's channel empty into the driven node, because the released plate pair still floats on 20 to 80 fF. C3 jumps by up to 125 mV in the gap and Cs1 and Cs2 by up to 250 mV, and these carried charges are now most of the level-dependent charge (the switch_charge bench reads 34% of Q spread at typical against the 4% budget). Dummies on the plate side of those switches, or smaller switches there, are the next step.
+**Released plates still take the signal switches' charge.** Releasing the far plate first does not make the last switch's channel empty into the driven node, because the released plate pair still floats on 20 to 80 fF. In the gap, C3's top jumped by up to 110 mV, and Cs1's and Cs2's tops by up to 259 and 212 mV. We added half-size dummies on the plate side of those signal switches, driven by the complement lines (two on Cs1's top, four on C3's top, one on Cs2's top). The jumps fell to 14, 3 and 38 mV, and the switch_charge bench at typical read a Q spread of 12.9% and an f0 spread of 5.5%, against 19.2% and 6.9% before. Taking one unit off Cs1's o1 switch and two off C3's o2 switch as well read 13.4% and 5.5%, so we kept the full switches. With the three-step phase ends these are the three recorded attempts on the switch-charge budget, which stays open at 12.9% against 4%.
+
+**Own jump of x1 dominates what is left.** The largest remaining term is x1's own piece at the end of PH2, where x1 drops by 3 to 15 mV across the swing as the PH2 node line opens. The bench post turns that jump into charge with the request's whole x1 capacitance (256 fF, with the fitted remainder). In the gap x1 floats on its gap capacitance instead, 162 fF from the node_cap bench. A charge balance of one island with one switch shows that the charge the charge equations need is the gap capacitance times the jump, less the difference between the phase and gap capacitances times the level. The post does not do this yet, so it overstates that term's spread by about 60%, and the request's x1 terms carry the same error.
 
 **Dummy cell dropped by the sign-off netlister.** Only the cells listed in the configuration are kept, so a separate dummy subcircuit was unknown. Each dummy is now a tg instance with both terminals on the input node.
 
@@ -58,7 +62,13 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **The bench terms alone do not predict the filter's poles.** With the capacitors solved before this change, the transistor ring at typical read 10.441 kHz and Q = 6.357. The charge equations with the node_cap parasitics and the switch_charge terms at typical give 9.921 kHz and Q = 7.95 for the same capacitors. The terms of the largest switch charges are mostly a top plate's parasitic times a jump of 100 to 250 mV in the gap, so they move with that parasitic's estimate. Until the cause is found, the sizing request carries a fitted remainder on each input node (79 fF at x1 and 23 fF at x2) that makes the charge equations give the ring's f0 and Q for those capacitors, and the capacitors are solved again with it.
 
-**Stops at the PH2 edges remain in the sign-off run.** With trapezoidal integration the sign-off run of commit 48a29f9 still stopped the ring at typical (243.5 us) and slow_cold (160.8 us), the carrier (128.5 us) and testmode (48.5 us) at slow_cold, and the switch_charge bench at slow_cold (101.8 us). All but one of these fall on a PH2 rising edge. A suspect we have not yet checked is the bottom line pb. Its latch is reset by PH2 itself, one gate after PH2 rises, while p2e, which holds pb on through PH2, rises several gates later, so pb can drop for a fraction of a nanosecond at every PH2 start. Resetting the latch from p2e instead removes that race.
+**Bottom line dropped at every PH2 start.** The latch of the bottom line pb was reset by PH2 itself, one gate after PH2 rose, while p2e, which holds pb on through PH2, rose several gates later. The edges bench at typical showed pb falling to -0.03 V at every PH2 start, so the bottom switches of Cs1 and Cs2 opened for a moment just as their tops joined the outputs. The latch is now reset from p2e_b, and pb stays at 1.1999 V through the PH2 start. With trapezoidal integration the sign-off run of commit 48a29f9 had stopped the ring at typical (243.5 us) and slow_cold (160.8 us), the carrier (128.5 us) and testmode (48.5 us) at slow_cold, and the switch_charge bench at slow_cold (101.8 us), all but one on a PH2 rising edge.
 
-**Carrier gain low after the re-solve.** Solved again with the switch charge and the fitted remainder, the filter read a carrier gain of 0.9347 at typical, where the charge equations give 1.000 for the same capacitors. With the capacitors solved before, the same filter read 1.079 (gear integration). The re-solve moved the filter the right way but 6.5% too far, so the charge equations still miss a term that depends on the capacitor sizes.
+**Stops remain at slow_cold.** With the race fixed, trapezoidal integration still stopped the carrier at typical at 248.5 us and the switch_charge bench at typical at 97.0 us, while gear ran the carrier, ring and switch_charge benches at typical to their ends, so we use gear again. A 6-second reproduction, the carrier at slow_cold with trapezoidal integration, stopped at 183.5 ns in the supply ramp at the same time point with gear, gmin, abstol, chgtol, reltol or itl4 changed, and ran on with pivrel = 0.1, rshunt or xmu changed. That pointed at the pivoting of the sparse solver, but on whole runs pivrel = 0.1 still stopped the carrier at typical (203.5 us) and at slow_cold (120.8 us), and KLU stopped in the ramp. With gear the ring, carrier and testmode runs at slow_cold still stop at PH2 rising edges (128.5 to 143.5 us). We have not found the cause.
+
+**Carrier gain low after the re-solve.** Solved again with the switch charge and a remainder fitted to the ring, the filter read a carrier gain of 0.9347 at typical, where the charge equations gave 1.000 for the same capacitors. Two causes showed up. The bottom line's drop at every PH2 start had been in the ring that the remainder was fitted to. And the gain falls with the swing: on the same capacitors, with the race fixed and gear integration, the carrier read 0.998 at 0.1 Vpp and 0.933 at 0.6 Vpp, while the ring read 9.944 kHz and Q = 4.928. The level dependence of the switch charge, which the spread rows measure, compresses the gain at the row's swing. The remainders are now fitted to the ring's f0 and to the carrier gain at 0.6 Vpp, so that the solved capacitors centre the carrier row, and the ring's Q then reads below the charge equations' Q.
+
+**Plate-side dummies moved the poles.** A half-size dummy is on while its plate joins the input node and adds 9.55 fF there (tg_cap bench, typical). The dummies on Cs1, C3 and Cs2 moved the ring at typical from 9.944 to 10.686 kHz and the carrier gain to 0.767. The charge equations with these capacitances on the plates and the new switch-charge terms gave 10.71 kHz, so the sizing request now carries them, and the capacitors were solved again.
+
+**Capacitor rest dropped.** A rest below 2% of a unit was left out of the MIM array, which cost C4 1.56 fF (0.055%). In this filter that moves f0 by 0.36% and the carrier gain by 1.2%. Such a rest now goes into the last unit, which is drawn a little larger.
 
