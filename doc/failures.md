@@ -64,7 +64,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Bottom line dropped at every PH2 start.** The latch of the bottom line pb was reset by PH2 itself, one gate after PH2 rose, while p2e, which holds pb on through PH2, rose several gates later. The edges bench at typical showed pb falling to -0.03 V at every PH2 start, so the bottom switches of Cs1 and Cs2 opened for a moment just as their tops joined the outputs. The latch is now reset from p2e_b, and pb stays at 1.1999 V through the PH2 start. With trapezoidal integration the sign-off run of commit 48a29f9 had stopped the ring at typical (243.5 us) and slow_cold (160.8 us), the carrier (128.5 us) and testmode (48.5 us) at slow_cold, and the switch_charge bench at slow_cold (101.8 us), all but one on a PH2 rising edge.
 
-**Stops remain at slow_cold.** With the race fixed, trapezoidal integration still stopped the carrier at typical at 248.5 us and the switch_charge bench at typical at 97.0 us, while gear ran the carrier, ring and switch_charge benches at typical to their ends, so we use gear again. A 6-second reproduction, the carrier at slow_cold with trapezoidal integration, stopped at 183.5 ns in the supply ramp at the same time point with gear, gmin, abstol, chgtol, reltol or itl4 changed, and ran on with pivrel = 0.1, rshunt or xmu changed. That pointed at the pivoting of the sparse solver, but on whole runs pivrel = 0.1 still stopped the carrier at typical (203.5 us) and at slow_cold (120.8 us), and KLU stopped in the ramp. With gear the ring, carrier and testmode runs at slow_cold still stop at PH2 rising edges (128.5 to 143.5 us). We have not found the cause.
+**Stops remain.** With the race fixed, trapezoidal integration still stopped the carrier at typical at 248.5 us and the switch_charge bench at typical at 97.0 us. A 6-second reproduction, the carrier at slow_cold with trapezoidal integration, stopped at 183.5 ns in the supply ramp at the same time point with gear, gmin, abstol, chgtol, reltol or itl4 changed, and ran on with pivrel = 0.1, rshunt or xmu changed, which points at the pivoting of the sparse solver. On whole runs no setting ran every bench. On the capacitors solved with the plate-side dummies, the carrier at typical stopped at 183.5 us with gear, 243.5 us with trapezoidal integration and 166.0 us with pivrel = 0.1 as well, all on PH2 rising edges, while the ring at typical ran to its end only with pivrel = 0.1. Gear also stopped the ring, carrier and testmode runs at slow_cold. KLU stopped in the supply ramp. We keep trapezoidal integration with pivrel = 0.1 and have not found the cause.
 
 **Carrier gain low after the re-solve.** Solved again with the switch charge and a remainder fitted to the ring, the filter read a carrier gain of 0.9347 at typical, where the charge equations gave 1.000 for the same capacitors. Two causes showed up. The bottom line's drop at every PH2 start had been in the ring that the remainder was fitted to. And the gain falls with the swing: on the same capacitors, with the race fixed and gear integration, the carrier read 0.998 at 0.1 Vpp and 0.933 at 0.6 Vpp, while the ring read 9.944 kHz and Q = 4.928. The level dependence of the switch charge, which the spread rows measure, compresses the gain at the row's swing. The remainders are now fitted to the ring's f0 and to the carrier gain at 0.6 Vpp, so that the solved capacitors centre the carrier row, and the ring's Q then reads below the charge equations' Q.
 
