@@ -52,28 +52,28 @@ Each line was fully off before the next one started to fall in runs of the edges
 
 ## Results
 
-The table comes from the sign-off run of commit 48a29f9 in a clean clone (`.ci/run`). Every figure is simulated on the schematic netlists, with junction areas and estimated wire loads. No block is drawn yet, and the real-number model does not exist yet. Rows not met stand in signoff/pending with their reasons.
+The table comes from the sign-off run of commit 1a42d79 in a clean clone (`.ci/run`). Every figure is simulated on the schematic netlists, with junction areas and estimated wire loads. No block is drawn yet, and the real-number model does not exist yet. Rows not met stand in signoff/pending with their reasons.
 
-The main function is not met yet. After the three-step phase ends and the re-solve, the carrier gain at typical is 0.9347 against a window of 0.95 to 1.05 (it was 1.287 with the first switching, and 1.079 with the new switching on the old capacitors). The ring at typical and slow_cold, and the carrier and test-mode runs at slow_cold, still stop with 'timestep too small' at PH2 edges, so those figures are not measured. The switch-charge budget rows and the UGA input-capacitance spread are missed by the margins below. Settling, stability, start-up, offset, power and the test-mode gain at typical and fast_hot are met.
+The main function is not met yet. The carrier, test-mode and THD runs at typical and the slow_cold filter runs stop with 'timestep too small' at PH2 rising edges, so their rows are not measured. The capacitors were solved with the plate-side dummies, the switch_charge terms and remainders fitted to the carrier at 0.6 Vpp, and the ring at typical reads 9.994 kHz and Q = 4.678 inside their windows. At fast_hot the poles move to 10.81 kHz and Q = 3.92, and the carrier gain falls to 0.617. Settling, stability, start-up, offset and power are met.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 0.9347 | typical | missed on the schematic |
-| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.7269 | fast_hot (slow_cold stopped at 128.5 us) | missed on the schematic |
-| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 10.544 | fast_hot (typical and slow_cold stopped) | missed on the schematic |
-| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 4.198 | fast_hot (typical and slow_cold stopped) | missed on the schematic |
+| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | | typical stopped at 166.0 us | not measured |
+| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.6166 | fast_hot (typical and slow_cold stopped) | missed on the schematic |
+| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 10.811 (9.994 at typical) | fast_hot (slow_cold stopped at 25.9 us) | missed on the schematic |
+| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 3.924 (4.678 at typical) | fast_hot (slow_cold stopped) | missed on the schematic |
 | UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98475 and 1.00601 | 800 mismatch samples | missed on the schematic |
 | UGA offset sigma, untrimmed | at most 4 mV | 3.847 | slow_cold, 105 C, 200 samples | met on the schematic |
-| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.1435 | slow_cold, UGA1 in PH2 | met on the schematic |
+| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.1481 | slow_cold, UGA1 in PH2 | met on the schematic |
 | loop phase margin of every feedback amplifier | at least 50 deg | 54.74 | fast_hot, UGA1 in PH1 | met on the schematic |
-| start-up time of the bias, fast and slow ramps | at most 20 us | 1.358 | worst of the three corners | met on the schematic |
-| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0831 | fast_hot, UGA1 (slow_cold stopped at 48.5 us) | met at typical and fast_hot |
-| supply power of the running filter | at most 300 uW | 248.4 | typical | met on the schematic |
-| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 22.64 | fast_hot (slow_cold stopped at 101.8 us) | missed on the schematic |
-| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 7.08 | fast_hot | missed on the schematic |
+| start-up time of the bias, fast and slow ramps | at most 20 us | 1.358 | typical | met on the schematic |
+| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.066 | fast_hot, UGA1 (typical and slow_cold stopped) | not measured at every corner |
+| supply power of the running filter | at most 300 uW | 248.2 | typical | met on the schematic |
+| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 21.94 | fast_hot (18.05 at typical) | missed on the schematic |
+| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 6.92 | fast_hot (6.60 at typical) | missed on the schematic |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 22.19 | typical | missed on the schematic |
 
-The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The THD stretch row read -42.2 dBc at typical in the same run, against -60 dBc, and gates nothing.
+The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The THD stretch run stopped at 130.8 us at typical in the same run. On the capacitors solved before the plate-side dummies, the carrier read 0.998 at 0.1 Vpp and 0.933 at 0.6 Vpp, and on the present capacitors a thd run with gear integration read -40.5 dBc and a gain of 0.840 at 0.8 Vpp. The level dependence of the switch charge compresses the gain at the row's swing.
 
 ### CPU time
 
@@ -82,18 +82,18 @@ Each bench's time in that run, taken from the file times of its run folders (one
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
 | bias_start | 3 | 0.4 | 0.1 |
-| carrier | 3 | 72.3 | 31.3 |
-| power | 1 | 12.0 | 12.0 |
-| ring | 3 | 52.4 | 18.9 |
-| switch_charge | 3 | 25.2 | 10.1 |
-| testmode | 3 | 49.8 | 23.1 |
-| thd | 1 | 27.2 | 27.2 |
-| uga_cin | 3 | 0.5 | 0.2 |
-| uga_dc | 800 | 59.3 | 0.2 |
-| uga_loop | 3 | 1.8 | 0.9 |
-| uga_settle | 1 | 4.2 | 4.2 |
+| carrier | 3 | 54.9 | 27.3 |
+| power | 1 | 11.8 | 11.8 |
+| ring | 3 | 37.5 | 18.2 |
+| switch_charge | 3 | 29.7 | 10.4 |
+| testmode | 3 | 47.2 | 22.5 |
+| thd | 1 | 10.6 | 10.6 |
+| uga_cin | 3 | 0.6 | 0.2 |
+| uga_dc | 800 | 61.0 | 0.2 |
+| uga_loop | 3 | 1.6 | 0.8 |
+| uga_settle | 1 | 3.5 | 3.5 |
 
-The whole CI run took 50 minutes (2988 s) on 8 cores and 304 CPU minutes, against an aim of 30 minutes and 200 CPU minutes. The three-step phase driver's 0.2 ns edges raised the cost of a whole-filter run to about 5 s of CPU per simulated microsecond at the corners, so this aim is not met yet.
+The whole CI run took 42 minutes (2497 s) on 8 cores and about 259 CPU minutes, against an aim of 30 minutes and 200 CPU minutes. Several filter runs stopped early, so a run in which they all reach their ends will cost more.
 
 ## Getting started
 

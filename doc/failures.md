@@ -66,7 +66,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Stops remain.** With the race fixed, trapezoidal integration still stopped the carrier at typical at 248.5 us and the switch_charge bench at typical at 97.0 us. A 6-second reproduction, the carrier at slow_cold with trapezoidal integration, stopped at 183.5 ns in the supply ramp at the same time point with gear, gmin, abstol, chgtol, reltol or itl4 changed, and ran on with pivrel = 0.1, rshunt or xmu changed, which points at the pivoting of the sparse solver. On whole runs no setting ran every bench. On the capacitors solved with the plate-side dummies, the carrier at typical stopped at 183.5 us with gear, 243.5 us with trapezoidal integration and 166.0 us with pivrel = 0.1 as well, all on PH2 rising edges, while the ring at typical ran to its end only with pivrel = 0.1. Gear also stopped the ring, carrier and testmode runs at slow_cold. KLU stopped in the supply ramp. We keep trapezoidal integration with pivrel = 0.1 and have not found the cause.
 
-**Carrier gain low after the re-solve.** Solved again with the switch charge and a remainder fitted to the ring, the filter read a carrier gain of 0.9347 at typical, where the charge equations gave 1.000 for the same capacitors. Two causes showed up. The bottom line's drop at every PH2 start had been in the ring that the remainder was fitted to. And the gain falls with the swing: on the same capacitors, with the race fixed and gear integration, the carrier read 0.998 at 0.1 Vpp and 0.933 at 0.6 Vpp, while the ring read 9.944 kHz and Q = 4.928. The level dependence of the switch charge, which the spread rows measure, compresses the gain at the row's swing. The remainders are now fitted to the ring's f0 and to the carrier gain at 0.6 Vpp, so that the solved capacitors centre the carrier row, and the ring's Q then reads below the charge equations' Q.
+**Carrier gain low after the re-solve.** Solved again with the switch charge and a remainder fitted to the ring, the filter read a carrier gain of 0.9347 at typical, where the charge equations gave 1.000 for the same capacitors. Two causes showed up. The bottom line's drop at every PH2 start had been in the ring that the remainder was fitted to. And the gain falls with the swing: on the same capacitors with the race fixed, the carrier read 0.998 at 0.1 Vpp with trapezoidal integration and 0.933 at 0.6 Vpp with gear, while the ring read 9.950 and 9.944 kHz and Q = 4.942 and 4.928 with the two methods. The level dependence of the switch charge, which the spread rows measure, compresses the gain at the row's swing. The remainders are now fitted to the ring's f0 and to the carrier gain at 0.6 Vpp, so that the solved capacitors centre the carrier row, and the ring's Q then reads below the charge equations' Q.
 
 **Plate-side dummies moved the poles.** A half-size dummy is on while its plate joins the input node and adds 9.55 fF there (tg_cap bench, typical). The dummies on Cs1, C3 and Cs2 moved the ring at typical from 9.944 to 10.686 kHz and the carrier gain to 0.767. The charge equations with these capacitances on the plates and the new switch-charge terms gave 10.71 kHz, so the sizing request now carries them, and the capacitors were solved again.
 
