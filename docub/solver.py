@@ -479,11 +479,8 @@ def realize(capacitance, unit):
     count = int(capacitance / cell + 1e-9)
     pieces = [(side, side)] * count
     rest = capacitance - count * cell
-    if rest > 0.02 * cell:
-        rest_side = _square_for(rest)
-        if rest_side < 2.0:
-            pieces = pieces[:-1]
-            rest_side = _square_for(rest + cell)
+    rest_side = _square_for(rest) if rest > 0.02 * cell else 0.0
+    if rest_side >= 2.0:
         pieces.append((rest_side, rest_side))
     elif rest > 0 and count:
         # A rest too small for a square of its own goes into the last unit, since the filter moves by

@@ -39,7 +39,7 @@ A UGA needs little headroom but has no virtual ground, so every plate and switch
 
 A UGA input is not a virtual ground, so the channel charge that a gate leaves on x1 or x2 as it opens moves with the signal level and shifts the poles. Each phase therefore ends in three steps on three lines of its own. The VCM line (p1e, p2e) opens first, and at the end of PH2 the bottom line pb opens with it and releases the bottoms of Cs1 and Cs2 from VSS. The node line (p1n, p2n) opens next. It carries only the gates between an input node and a capacitor top, while that capacitor's far plate is still held, and half-size dummies on the node side of those gates take up the node's share of their channel charge. The signal line (p1, p2) opens last, onto capacitors whose other plate is already released. Where such a plate pair joins an input node in the next phase (Cs1, Cs2 and C3), half-size dummies on the plate side of the signal gate take up the share of its channel charge that would stay on the floating pair. The tops of Co2, C5 and C6 share both states (VCM in PH1, x2 in PH2), so they form one net, t2, joined to x2 by a single half-size gate. The chopper is latched through PH2 and flips one delay after the PH2 signal line has opened, inside the gap. The latch of pb is cleared once the PH2 VCM line is on, so pb stays on through the PH2 start.
 
-The table gives each line's 50% falling edge after the falling edge of its phase, from one run of the edges bench at typical on these circuits with gear integration. Every line rises about 200.6 to 201.0 ns after the other phase's fall, and pb stays above 1.199 V through the PH2 start.
+The table gives each line's 50% falling edge after the falling edge of its phase, from one run of the edges bench at typical with gear integration on the schematic netlists of commit 3a7001b. Every line rises about 200.6 to 201.0 ns after the other phase's fall, and pb stays above 1.199 V through the PH2 start.
 
 | Step | PH1 end | PH2 end |
 |---|---|---|
@@ -48,7 +48,7 @@ The table gives each line's 50% falling edge after the falling edge of its phase
 | Signal line (p1, p2) | 29.18 ns | 29.21 ns |
 | Chopper flip (ch) | | 43.60 ns |
 
-Each line was fully off before the next one started to fall in runs of the edges bench at all three corners, made before the C3 bottom switches were widened and the plate-side dummies added. The widest margin is at slow_cold and the narrowest at fast_hot, where the node line starts 11 ns after the VCM line has opened.
+Each line was fully off before the next one started to fall in runs of the edges bench on the schematic netlists at all three corners, made before the C3 bottom switches were widened and the plate-side dummies added. The widest margin is at slow_cold and the narrowest at fast_hot, where the node line starts 11 ns after the VCM line has opened.
 
 ## Results
 
@@ -73,7 +73,7 @@ The main function is not met yet. The carrier, test-mode and THD runs at typical
 | spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 6.92 | fast_hot (6.60 at typical) | missed on the schematic |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 22.19 | typical | missed on the schematic |
 
-The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The THD stretch run stopped at 130.8 us at typical in the same run. On the capacitors solved before the plate-side dummies, the carrier read 0.998 at 0.1 Vpp and 0.933 at 0.6 Vpp, and on the present capacitors a thd run with gear integration read -40.5 dBc and a gain of 0.840 at 0.8 Vpp. The level dependence of the switch charge compresses the gain at the row's swing.
+The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The THD stretch run stopped at 130.8 us at typical in the same run. In single-bench runs on the schematic netlists, the capacitors of commit 74ccf45 with the bottom-line fix of 2c17f30 gave a carrier gain of 0.998 at 0.1 Vpp (trapezoidal integration) and 0.933 at 0.6 Vpp (gear), and the circuits of commit 3a7001b gave THD -40.5 dBc and a gain of 0.840 at 0.8 Vpp (gear). The level dependence of the switch charge compresses the gain at the row's swing.
 
 ### CPU time
 
