@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ import numpy as np
 from docub import solver, waves
 
 REQUEST = Path("design/sizing.toml")
+REMAINDER = "fitted remainder"
 CAPACITOR_NETLISTS = (Path("spice/caps1.sp"), Path("spice/caps2.sp"))
 
 # The first periods leave park and start the first level
@@ -85,6 +87,30 @@ def read_request(path=REQUEST):
     return target, parasitics, gains
 
 
+def read_gap(path=REQUEST):
+    """{"node": {input node: capacitance}, "remainder": {input node: capacitance}} in farads: each input node's
+    capacitance with every switch open, and the request's fitted remainder on it, zero where it has none."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ChargeError(f"{path}: {error}") from None
+    remainder = {node: 0.0 for node in solver.FLOATING}
+    for entry in table.get("parasitic", []):
+        if entry.get("part") == REMAINDER and entry.get("at") in remainder:
+            remainder[entry["at"]] += entry.get("ff", 0.0) * 1e-15
+    found = {}
+    for entry in table.get("gap", []):
+        where, value = entry.get("at"), entry.get("ff")
+        if where not in solver.FLOATING or isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not value > 0 or not entry.get("source"):
+            raise ChargeError(f"{path}: the gap capacitance {entry!r} needs an input node (x1, x2), ff above zero "
+                              f"and a source")
+        found[where] = value * 1e-15
+    if missing := [node for node in solver.FLOATING if node not in found]:
+        raise ChargeError(f"{path}: no gap capacitance of {', '.join(missing)}")
+    return {"node": found, "remainder": remainder}
+
+
 # Samples at the phase ends
 
 def rising_edges(time, clock):
@@ -120,9 +146,13 @@ def _at(data, name, times):
     return waves.sample_before(data.time, data[f"v({name})"], times, lead=0.0)
 
 
-def island_charge(data, term, pairs, caps, parasitics):
+def island_charge(data, term, pairs, caps, parasitics, gap):
     """Charge of the term's pieces of the island at the gap beyond what the linear capacitances give from the
     voltages at the phase end, and the term's level at the phase end (the node's, or the held plate's).
+
+    The node's own piece is the charge that the node holds in the gap less what the charge equations carry on
+    its phase capacitance. The jump counts at the gap capacitance with the fitted remainder, which stays on the
+    node in every state, and the rest of the phase capacitance leaves with the opened switches at the end level.
 
     A capacitor released on both plates (C3 after PH1, Cs1 and Cs2 after PH2) floats on its parasitics alone and
     jumps by tens of mV, so its charge rests on the request's top-plate parasitic far more than the others do.
@@ -135,7 +165,10 @@ def island_charge(data, term, pairs, caps, parasitics):
     level = _at(data, node if own else PLATES[names[0]][0], t_end)
     charge = np.zeros(len(t_end))
     if own:
-        charge += parasitics.node.get(node, 0.0) * (_at(data, node, t_gap) - level)
+        vcm = _at(data, "vcm", t_end)
+        kept = gap["node"][node] + gap["remainder"][node]
+        charge += kept * (_at(data, node, t_gap) - level)
+        charge -= (parasitics.node.get(node, 0.0) - kept) * (level - vcm)
     for name in names:
         top, bottom = PLATES[name]
         across_end = _at(data, top, t_end) - _at(data, bottom, t_end)
@@ -205,13 +238,13 @@ def budget(spreads, sensitivities):
 
 # Bench
 
-def measure(data, caps, parasitics, gains, fs):
-    """Figures as (name, value) pairs."""
+def terms(data, caps, parasitics, gap):
+    """Figures of each switch-charge term as (name, value) pairs, and {term: spread in fF/V}."""
     ends = phase_ends(data)
     figures, spreads = [], {}
     for term in solver.switch_charge_terms():
         pairs = ends[term[1]]
-        level, charge = island_charge(data, term, pairs, caps, parasitics)
+        level, charge = island_charge(data, term, pairs, caps, parasitics, gap)
         chop, keep = chop_states(data, term[1], pairs)
         vcm = _at(data, "vcm", pairs[:, 0])
         prefix = "_".join(term)
@@ -223,6 +256,12 @@ def measure(data, caps, parasitics, gains, fs):
                     (f"{prefix}_spread_ffv", 1e15 * spread), (f"{prefix}_chop_fc", 1e15 * chop_part),
                     (f"{prefix}_levels", count)]
         spreads[term] = 1e15 * spread
+    return figures, spreads
+
+
+def measure(data, caps, parasitics, gains, fs, gap):
+    """Figures as (name, value) pairs."""
+    figures, spreads = terms(data, caps, parasitics, gap)
     q, f0 = budget(spreads, solver.sensitivities(caps, parasitics, gains, fs))
     return figures + [("q_spread_pct", q), ("f0_spread_pct", f0)]
 
@@ -238,7 +277,7 @@ def main(argv=None):
         path = Path(args.waves) if args.waves else waves.run_folder() / "switch_charge.txt"
         data = waves.read(path)
         target, parasitics, gains = read_request(args.request)
-        figures = measure(data, built_capacitors(args.caps), parasitics, gains, target.fs)
+        figures = measure(data, built_capacitors(args.caps), parasitics, gains, target.fs, read_gap(args.request))
     except (OSError, ValueError) as error:
         print(f"docub.charge: {error}", file=sys.stderr)
         return 1

@@ -183,3 +183,16 @@ def test_missing_inputs_fail(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert charge.main(CASE_ARGS) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace('[[gap]]\nat = "x2"', '[[skipped]]\nat = "x2"'), "no gap capacitance of x2"),
+    (lambda text: text.replace("ff = 30", "ff = -30", 1), "gap capacitance"),
+    (lambda text: text.replace('at = "x1"\nff = 30', 'at = "x3"\nff = 30', 1), "gap capacitance"),
+])
+def test_bad_gap_capacitance_fails(tmp_path, capsys, change, words):
+    request = tmp_path / "request.toml"
+    request.write_text(change((CASES / "request.toml").read_text()))
+    status = charge.main([str(CASES / "switch_charge.txt"), "--request", str(request),
+                          "--caps", str(CASES / "caps1.sp"), str(CASES / "caps2.sp")])
+    assert status == 1 and words in capsys.readouterr().err

@@ -16,6 +16,7 @@ SKIPS = (1, 3)
 
 # Capacitances of the case's request and capacitor netlists, farads
 CX1, CX2 = 50e-15, 40e-15
+CGAP1, CGAP2 = 30e-15, 25e-15
 C3, CP_C3 = 13000e-15, 80e-15
 BUILT = {"c1": 140, "cs1": 4400, "co1": 4300, "c3": 13000, "c4": 3000, "cs2": 1500, "co2": 4300, "c5": 4400,
          "c6": 140}
@@ -60,6 +61,12 @@ def schedule():
     return periods
 
 
+def gap_level(x, charge, phase_capacitance, gap_capacitance):
+    """Node level in the gap that leaves this charge for the charge equations, which carry the phase capacitance
+    at the end level x."""
+    return x + (charge + (phase_capacitance - gap_capacitance) * (x - VCM)) / gap_capacitance
+
+
 def rows():
     plates = {name: VCM for name in COLUMNS[7:]}
     lines = []
@@ -85,11 +92,12 @@ def rows():
         row(t, 0.0, 0.0, chop, gap_x1, gap_x2)
         row(t + 0.004e-6, VDD, 0.0, chop, x, x, c3_top=top)
         row(t + 2.300e-6, VDD, 0.0, chop, x, x, c3_top=top)
-        row(t + 2.304e-6, 0.0, 0.0, chop, x + end_q["x1"] / CX1, x + end_q["x2"] / CX2, c3_top=gap_top)
-        row(t + 2.500e-6, 0.0, 0.0, chop, x + end_q["x1"] / CX1, x + end_q["x2"] / CX2, c3_top=gap_top)
+        gap_x1, gap_x2 = gap_level(x, end_q["x1"], CX1, CGAP1), gap_level(x, end_q["x2"], CX2, CGAP2)
+        row(t + 2.304e-6, 0.0, 0.0, chop, gap_x1, gap_x2, c3_top=gap_top)
+        row(t + 2.500e-6, 0.0, 0.0, chop, gap_x1, gap_x2, c3_top=gap_top)
         row(t + 2.504e-6, 0.0, VDD, chop, x, x)
         row(t + 4.800e-6, 0.0, VDD, chop, x, x)
-        gap_x1, gap_x2 = x + odd_q["x1"] / CX1, x + odd_q["x2"] / CX2
+        gap_x1, gap_x2 = gap_level(x, odd_q["x1"], CX1, CGAP1), gap_level(x, odd_q["x2"], CX2, CGAP2)
         row(t + 4.804e-6, 0.0, 0.0, after, gap_x1, gap_x2)
     # the next PH1 rises, which closes the last end of PH2
     t = len(periods) * PERIOD

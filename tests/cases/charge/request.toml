@@ -13,6 +13,16 @@ temperature_c = 105
 uga1 = 0.9995
 uga2 = 0.9995
 
+[[gap]]
+at = "x1"
+ff = 30
+source = "round test value"
+
+[[gap]]
+at = "x2"
+ff = 25
+source = "round test value"
+
 [[parasitic]]
 at = "x1"
 part = "UGA input"
