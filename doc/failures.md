@@ -64,9 +64,11 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Bottom line dropped at every PH2 start.** The latch of the bottom line pb was reset by PH2 itself, one gate after PH2 rose, while p2e, which holds pb on through PH2, rose several gates later. The edges bench at typical showed pb falling to -0.03 V at every PH2 start, so the bottom switches of Cs1 and Cs2 opened for a moment just as their tops joined the outputs. The latch is now reset from p2e_b, and pb stays at 1.1999 V through the PH2 start. With trapezoidal integration the sign-off run of commit 48a29f9 had stopped the ring at typical (243.5 us) and slow_cold (160.8 us), the carrier (128.5 us) and testmode (48.5 us) at slow_cold, and the switch_charge bench at slow_cold (101.8 us), all but one on a PH2 rising edge.
 
-**Stops remain.** With the race fixed, trapezoidal integration still stopped the carrier at typical at 248.5 us and the switch_charge bench at typical at 97.0 us. A 6-second reproduction, the carrier at slow_cold with trapezoidal integration, stopped at 183.5 ns in the supply ramp at the same time point with gear, gmin, abstol, chgtol, reltol or itl4 changed, and ran on with pivrel = 0.1, rshunt or xmu changed, which points at the pivoting of the sparse solver. On whole runs no setting ran every bench. On the capacitors solved with the plate-side dummies, the carrier at typical stopped at 183.5 us with gear, 243.5 us with trapezoidal integration and 166.0 us with pivrel = 0.1 as well, all on PH2 rising edges, while the ring at typical ran to its end only with pivrel = 0.1. Gear also stopped the ring, carrier and testmode runs at slow_cold. KLU stopped in the supply ramp. We keep trapezoidal integration with pivrel = 0.1 and have not found the cause.
+**Stops remain.** With the race fixed, trapezoidal integration still stopped the carrier at typical at 248.5 us and the switch_charge bench at typical at 97.0 us. A 6-second reproduction, the carrier at slow_cold with trapezoidal integration, stopped at 183.5 ns in the supply ramp at the same time point with gear, gmin, abstol, chgtol, reltol or itl4 changed, and ran on with pivrel = 0.1, rshunt or xmu changed. On whole runs no setting ran every bench. On the capacitors solved with the plate-side dummies, the carrier at typical stopped at 183.5 us with gear, 243.5 us with trapezoidal integration and 166.0 us with pivrel = 0.1 as well, while the ring at typical ran to its end only with pivrel = 0.1. Gear also stopped the ring, carrier and testmode runs at slow_cold. KLU stopped in the supply ramp.
 
-**Carrier gain low after the re-solve.** Solved again with the switch charge and a remainder fitted to the ring, the filter read a carrier gain of 0.9347 at typical, where the charge equations gave 1.000 for the same capacitors. Two causes showed up. The bottom line's drop at every PH2 start had been in the ring that the remainder was fitted to. And the gain falls with the swing: on the same capacitors with the race fixed, the carrier read 0.998 at 0.1 Vpp with trapezoidal integration and 0.933 at 0.6 Vpp with gear, while the ring read 9.950 and 9.944 kHz and Q = 4.942 and 4.928 with the two methods. The level dependence of the switch charge, which the spread rows measure, compresses the gain at the row's swing. The remainders are now fitted to the ring's f0 and to the carrier gain at 0.6 Vpp, so that the solved capacitors centre the carrier row, and the ring's Q then reads below the charge equations' Q.
+**Time steps that span a switching event.** The stops come after a run of growing steps. In the supply ramp at slow_cold the step grew to 47 ns, and the step that crossed a VDD of about 0.28 V, where the circuits wake, was the last one accepted: over twelve ramp times from 0.47 to 0.525 us, the stops fell at 0.278 to 0.282 V whatever the tolerances. On the clock edges the step doubled from 35 ps to 0.84 ns up the edge, and the next step, which would span the first gates' switching, failed. From such a state no smaller step converged, even with 50 Newton iterations (itl4 = 50 stopped the carrier at typical at the same 166.001 us). With ngspice's debug output the solution turns NaN in every retry after the last accepted point, so the node that the stop message names is not the cause. We have not found the device whose evaluation gives NaN. Turning off the PSP induced gate noise node in a copy of the kit's model left the stop at the same time point. The filter rig now puts a corner every 10 ns in the supply ramp and 16 corners in each clock edge, which holds the step at 0.25 ns through the edges. On the carrier at slow_cold run to 1 us over twelve ramp times, with rshunt = 1e12, the straight ramp stopped three runs and the ramp with corners none. Without rshunt the straight ramp stopped one. On the ring at slow_cold to 30 us over eight ramp times, the plain edges stopped two runs and the edges with corners none, for about 25% more CPU time. A 20 ns maximum step instead of the corners also stopped none, for 16% more. On the capacitors of commit d01a30b with the corners, the carrier, ring, testmode and THD runs at typical and fast_hot ran to their ends, and the three slow_cold runs still stopped at 128.5, 140.8 and 143.5 us, at PH2 edges. KLU stopped the ring and testmode at slow_cold at 63.5 and 128.5 us. On the capacitors solved again, plain trapezoidal integration stopped the testmode run at typical at 75.84 us, 42 ns after PH2 fell, where the chopper flips. With xmu = 0.4 every typical run ran to its end, the ring read 10.001 kHz and Q = 5.074 against 10.001 kHz and 5.083, and the carrier 0.9829 against 0.9822. The testmode run at fast_hot then stopped at 243.5 us, and the slow_cold carrier, ring and testmode runs at 128.5, 148.5 and 155.86 us. The carrier at slow_cold stopped at 128.5 us with trapezoidal integration with and without xmu, so that stop is tied to the circuit's state there, not to the integration.
+
+**Carrier gain low after the re-solve.** Solved again with the switch charge and a remainder fitted to the ring, the filter read a carrier gain of 0.9347 at typical, where the charge equations gave 1.000 for the same capacitors. Two causes showed up. The bottom line's drop at every PH2 start had been in the ring that the remainder was fitted to. And the gain falls with the swing: on the same capacitors with the race fixed, the carrier read 0.998 at 0.1 Vpp with trapezoidal integration and 0.933 at 0.6 Vpp with gear, while the ring read 9.950 and 9.944 kHz and Q = 4.942 and 4.928 with the two methods. The level dependence of the switch charge, which the spread rows measure, compresses the gain at the row's swing. We then fitted the remainders to the ring's f0 and to the carrier gain at 0.6 Vpp, but the capacitors solved with them read 0.877 at typical, with the own pieces still counted at the phase capacitance. Counted at the gap capacitance, the charge equations give the ring's Q as well, and the remainders are now fitted to the ring's f0 and Q. On those capacitors the charge equations give 0.928 at the carrier for a small signal against the 0.877 read at 0.6 Vpp, a compression of 0.944, so the target gain is now 1/0.944 = 1.059. Solved with it, the capacitors read 10.001 kHz and Q = 5.083 in the ring and 0.982 at the carrier, against 9.9985 kHz, 5.080 and 1.000 from the charge equations, all with trapezoidal integration.
 
 **Plate-side dummies moved the poles.** A half-size dummy is on while its plate joins the input node and adds 9.55 fF there (tg_cap bench, typical). The dummies on Cs1, C3 and Cs2 moved the ring at typical from 9.944 to 10.686 kHz and the carrier gain to 0.767. The charge equations with these capacitances on the plates and the new switch-charge terms gave 10.71 kHz, so the sizing request now carries them, and the capacitors were solved again.
 
