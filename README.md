@@ -2,7 +2,7 @@
 
 Docub is a switched-capacitor bandpass biquad built only from unity-gain amplifiers (UGAs). It picks the 10 kHz carrier out of a resolver or LVDT pickup with a Q of 5 and unity gain at the centre, clocked at 200 kHz by two non-overlapping phases from the host. It is designed on IHP SG13G2 for a 1.08 to 1.32 V core supply over -40 to 105 C.
 
-A UGA needs little headroom but has no virtual ground, so every plate and switch parasitic at its input moves the poles. We use the composite delay-and-add realization of the bilinear bandpass and size its MIM capacitors with the parasitic-tolerant minimum-capacitance algorithm (Raut, *Some Design and Analysis Techniques for Practical SC Sampled Data Filters Using Unity Gain Amplifiers*, sections 4.3 and 4.4). The solver in `docub/solver.py` puts the input-node and top-plate parasitics, the switch charge that each phase end leaves on an input node (a fixed part and a slope against level, from the switch_charge bench) and the UGA gains into the charge equations of the switching table. It solves the capacitors so that hD, a1D and a2D hold exactly, with the unit capacitance set by a kT/C budget, and reports how f0 and Q move with each switch-charge term.
+A UGA needs little headroom but has no virtual ground, so every plate and switch parasitic at its input moves the poles. We use the composite delay-and-add realization of the bilinear bandpass and size its MIM capacitors with the parasitic-tolerant minimum-capacitance algorithm (Raut, *Some Design and Analysis Techniques for Practical SC Sampled Data Filters Using Unity Gain Amplifiers*, sections 4.3 and 4.4). The solver in `docub/solver.py` puts the input-node and top-plate parasitics, the switch charge that each phase end leaves on an input node (a fixed part and a slope against level, from the switch_charge bench) and the UGA gains into the charge equations of the switching table. It solves the capacitors so that hD, a1D and a2D hold exactly, with the unit capacitance set by a kT/C budget, and reports how f0 and Q move with each switch-charge term. `docub/calibrate.py` writes the switch-charge terms into the sizing request, with a small remainder on each input node fitted to the ring's f0 and Q, and raises the target gain by the compression that the carrier shows at 0.6 Vpp.
 
 ## Block diagram
 
@@ -52,28 +52,29 @@ Each line was fully off before the next one started to fall in runs of the edges
 
 ## Results
 
-The table comes from the sign-off run of commit 1a42d79 in a clean clone (`.ci/run`). Every figure is simulated on the schematic netlists, with junction areas and estimated wire loads. No block is drawn yet, and the real-number model does not exist yet. Rows not met stand in signoff/pending with their reasons.
+The table comes from the sign-off run of commit 2a9642f in a clean clone (`.ci/run`). Every figure is simulated on the schematic netlists, with junction areas and estimated wire loads. No block is drawn yet, and the real-number model does not exist yet. Rows not met stand in signoff/pending with their reasons.
 
-The main function is not met yet. The carrier, test-mode and THD runs at typical and the slow_cold filter runs stop with 'timestep too small' at PH2 rising edges, so their rows are not measured. The capacitors were solved with the plate-side dummies, the switch_charge terms and remainders fitted to the carrier at 0.6 Vpp, and the ring at typical reads 9.994 kHz and Q = 4.678 inside their windows. At fast_hot the poles move to 10.81 kHz and Q = 3.92, and the carrier gain falls to 0.617. Settling, stability, start-up, offset and power are met.
+The main function is met: at typical the filter passes the 0.6 Vpp carrier with a gain of 0.9829, and the ring reads 10.001 kHz and Q = 5.074. At fast_hot the poles move to 10.79 kHz and Q = 4.19, and the carrier gain falls to 0.687. The three slow_cold filter runs and the test-mode run at fast_hot stop with 'timestep too small', so the rows that need them are not measured at every corner. Settling, stability, start-up, offset and power are met.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | | typical stopped at 166.0 us | not measured |
-| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.6166 | fast_hot (typical and slow_cold stopped) | missed on the schematic |
-| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 10.811 (9.994 at typical) | fast_hot (slow_cold stopped at 25.9 us) | missed on the schematic |
-| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 3.924 (4.678 at typical) | fast_hot (slow_cold stopped) | missed on the schematic |
-| UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98475 and 1.00601 | 800 mismatch samples | missed on the schematic |
+| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 0.9829 | typical | met on the schematic |
+| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.6866 | fast_hot (slow_cold stopped at 128.5 us) | missed on the schematic |
+| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 10.788 (10.001 at typical) | fast_hot (slow_cold stopped at 148.5 us) | missed on the schematic |
+| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 4.187 (5.074 at typical) | fast_hot (slow_cold stopped) | missed on the schematic |
+| UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98475 and 1.006 | 800 mismatch samples | missed on the schematic |
 | UGA offset sigma, untrimmed | at most 4 mV | 3.847 | slow_cold, 105 C, 200 samples | met on the schematic |
-| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.1481 | slow_cold, UGA1 in PH2 | met on the schematic |
+| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.1542 | slow_cold, UGA1 in PH2 | met on the schematic |
 | loop phase margin of every feedback amplifier | at least 50 deg | 54.74 | fast_hot, UGA1 in PH1 | met on the schematic |
-| start-up time of the bias, fast and slow ramps | at most 20 us | 1.358 | typical | met on the schematic |
-| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.066 | fast_hot, UGA1 (typical and slow_cold stopped) | not measured at every corner |
-| supply power of the running filter | at most 300 uW | 248.2 | typical | met on the schematic |
-| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 21.94 | fast_hot (18.05 at typical) | missed on the schematic |
-| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 6.92 | fast_hot (6.60 at typical) | missed on the schematic |
+| start-up time of the bias, fast and slow ramps | at most 20 us | 1.319 | slow_cold | met on the schematic |
+| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0053 | typical (fast_hot and slow_cold stopped at 243.5 and 155.9 us) | not measured at every corner |
+| supply power of the running filter | at most 300 uW | 248.3 | typical | met on the schematic |
+| THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -40.49 | typical | missed on the schematic |
+| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 20.32 | fast_hot (14.22 at typical) | missed on the schematic |
+| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 5.92 | fast_hot (4.90 at typical) | missed on the schematic |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 22.19 | typical | missed on the schematic |
 
-The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The THD stretch run stopped at 130.8 us at typical in the same run. In single-bench runs on the schematic netlists, the capacitors of commit 74ccf45 with the bottom-line fix of 2c17f30 gave a carrier gain of 0.998 at 0.1 Vpp (trapezoidal integration) and 0.933 at 0.6 Vpp (gear), and the circuits of commit 3a7001b gave THD -40.5 dBc and a gain of 0.840 at 0.8 Vpp (gear). The level dependence of the switch charge compresses the gain at the row's swing.
+The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The filter compresses at the carrier row's swing. On the capacitors of commit d01a30b the charge equations gave 0.928 at the carrier for a small signal, while the carrier run read 0.877 at 0.6 Vpp, both at typical. The sizing request therefore asks for a small-signal gain of 1.059, so that the carrier row is centred while the level dependence of the switch charge stands. The THD run at 0.8 Vpp reads a gain of 0.938 in the same sign-off run.
 
 ### CPU time
 
@@ -81,19 +82,19 @@ Each bench's time in that run, taken from the file times of its run folders (one
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| bias_start | 3 | 0.4 | 0.1 |
-| carrier | 3 | 54.9 | 27.3 |
-| power | 1 | 11.8 | 11.8 |
-| ring | 3 | 37.5 | 18.2 |
-| switch_charge | 3 | 29.7 | 10.4 |
-| testmode | 3 | 47.2 | 22.5 |
-| thd | 1 | 10.6 | 10.6 |
-| uga_cin | 3 | 0.6 | 0.2 |
-| uga_dc | 800 | 61.0 | 0.2 |
-| uga_loop | 3 | 1.6 | 0.8 |
-| uga_settle | 1 | 3.5 | 3.5 |
+| bias_start | 3 | 0.4 | 0.2 |
+| carrier | 3 | 67.7 | 28.3 |
+| power | 1 | 11.0 | 11.0 |
+| ring | 3 | 52.1 | 19.7 |
+| switch_charge | 3 | 27.1 | 10.5 |
+| testmode | 3 | 55.0 | 22.9 |
+| thd | 1 | 27.8 | 27.8 |
+| uga_cin | 3 | 0.5 | 0.2 |
+| uga_dc | 800 | 60.1 | 0.2 |
+| uga_loop | 3 | 1.7 | 0.8 |
+| uga_settle | 1 | 3.3 | 3.3 |
 
-The whole CI run took 42 minutes (2497 s) on 8 cores and about 259 CPU minutes, against an aim of 30 minutes and 200 CPU minutes. Several filter runs stopped early, so a run in which they all reach their ends will cost more.
+The whole CI run took 50 minutes on 8 cores and about 307 CPU minutes, against an aim of 30 minutes and 200 CPU minutes. The corners in the clock edges cost about a quarter more time in each filter run, and four filter runs still stop early, so a run in which they all reach their ends will cost more.
 
 ## Getting started
 

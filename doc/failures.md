@@ -42,7 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Released plates still take the signal switches' charge.** Releasing the far plate first does not make the last switch's channel empty into the driven node, because the released plate pair still floats on 20 to 80 fF. In the gap, C3's top jumped by up to 110 mV, and Cs1's and Cs2's tops by up to 259 and 212 mV. We added half-size dummies on the plate side of those signal switches, driven by the complement lines (two on Cs1's top, four on C3's top, one on Cs2's top). The jumps fell to 14, 3 and 38 mV, and the switch_charge bench at typical read a Q spread of 12.9% and an f0 spread of 5.5%, against 19.2% and 6.9% before. Taking one unit off Cs1's o1 switch and two off C3's o2 switch as well read 13.4% and 5.5%, so we kept the full switches. With the three-step phase ends these are the three recorded attempts on the switch-charge budget, which stays open at 12.9% against 4%.
 
-**Own jump of x1 counted at the wrong capacitance.** The largest remaining term is x1's own piece at the end of PH2, where x1 drops by 3 to 15 mV across the swing as the PH2 node line opens. The bench post turned that jump into charge with the request's whole x1 capacitance (256 fF, with the fitted remainder), while in the gap x1 floats on its gap capacitance, 162 fF from the node_cap bench. A charge balance of one island with one switch shows that the charge the charge equations need is the gap capacitance times the jump, less the part of the phase capacitance that leaves with the opened switches times the end level. The post now does this, with the gap capacitances in the sizing request and the fitted remainder counted as capacitance that stays on the node. The slopes of the own pieces become about -31 fF/V at x1 and -14 fF/V at x2, since the channels and far-side terminals that leave with the switches take their charge with them.
+**Own jump of x1 counted at the wrong capacitance.** The largest remaining term is x1's own piece at the end of PH2, where x1 drops by 3 to 15 mV across the swing as the PH2 node line opens. The bench post turned that jump into charge with the request's whole x1 capacitance (256 fF, with the fitted remainder), while in the gap x1 floats on its gap capacitance, 162 fF from the node_cap bench. A charge balance of one island with one switch shows that the charge the charge equations need is the gap capacitance times the jump, less the part of the phase capacitance that leaves with the opened switches times the end level. The post now does this, with the gap capacitances in the sizing request and the fitted remainder counted as capacitance that stays on the node. The slopes of the own pieces become about -31 fF/V at x1 and -14 fF/V at x2, since the channels and far-side terminals that leave with the switches take their charge with them. With this count and the capacitors solved again, the sign-off run of commit 2a9642f read a Q spread of 14.2% and an f0 spread of 4.9% at typical.
 
 **Dummy cell dropped by the sign-off netlister.** Only the cells listed in the configuration are kept, so a separate dummy subcircuit was unknown. Each dummy is now a tg instance with both terminals on the input node.
 
@@ -60,7 +60,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Time step too small with the three-step phase driver.** With the new phase driver, whose lines switch in about 0.2 ns, gear integration stopped the ring at typical at 143.5 us and the switch_charge bench at 59.5 us, each at a phase edge, whatever chgtol we gave it (1e-15, 1e-16, or rshunt = 1e15). The stops moved with every tolerance and never pointed at one node or device, so we did not find a cause in the circuit. Trapezoidal integration with abstol = 1e-13 and chgtol = 1e-15 ran the ring, the switch_charge bench and uga_settle at typical to their ends. Gear with trtol = 1 and no chgtol also ran the ring, and read 10.437 kHz and Q = 6.340 against 10.441 kHz and 6.357 with trapezoidal integration. reltol stays at 1e-4, because at 1e-3 the carrier gain at typical moved by 0.040 and Q by 0.68, four times a tenth of their windows, for 7 to 9% less CPU time.
 
-**The bench terms alone do not predict the filter's poles.** With the capacitors solved before this change, the transistor ring at typical read 10.441 kHz and Q = 6.357. The charge equations with the node_cap parasitics and the switch_charge terms at typical give 9.921 kHz and Q = 7.95 for the same capacitors. The terms of the largest switch charges are mostly a top plate's parasitic times a jump of 100 to 250 mV in the gap, so they move with that parasitic's estimate. Until the cause is found, the sizing request carries a fitted remainder on each input node (79 fF at x1 and 23 fF at x2) that makes the charge equations give the ring's f0 and Q for those capacitors, and the capacitors are solved again with it. With the own pieces counted at the gap capacitance, the remainders that give the ring's f0 and Q at typical fall to 3.2 fF at x1 and 7.4 fF at x2.
+**The bench terms alone do not predict the filter's poles.** With the capacitors solved before this change, the transistor ring at typical read 10.441 kHz and Q = 6.357. The charge equations with the node_cap parasitics and the switch_charge terms at typical give 9.921 kHz and Q = 7.95 for the same capacitors. The terms of the largest switch charges are mostly a top plate's parasitic times a jump of 100 to 250 mV in the gap, so they move with that parasitic's estimate. Until the cause is found, the sizing request carries a fitted remainder on each input node (79 fF at x1 and 23 fF at x2) that makes the charge equations give the ring's f0 and Q for those capacitors, and the capacitors are solved again with it. With the own pieces counted at the gap capacitance, the remainders that give the ring's f0 and Q at typical fall to 2.6 fF at x1 and 7.1 fF at x2.
 
 **Bottom line dropped at every PH2 start.** The latch of the bottom line pb was reset by PH2 itself, one gate after PH2 rose, while p2e, which holds pb on through PH2, rose several gates later. The edges bench at typical showed pb falling to -0.03 V at every PH2 start, so the bottom switches of Cs1 and Cs2 opened for a moment just as their tops joined the outputs. The latch is now reset from p2e_b, and pb stays at 1.1999 V through the PH2 start. With trapezoidal integration the sign-off run of commit 48a29f9 had stopped the ring at typical (243.5 us) and slow_cold (160.8 us), the carrier (128.5 us) and testmode (48.5 us) at slow_cold, and the switch_charge bench at slow_cold (101.8 us), all but one on a PH2 rising edge.
 
