@@ -1,4 +1,4 @@
-"""Switch-charge terms and fitted remainders of the sizing request, from runs on the built capacitors."""
+"""Switch-charge terms, fitted remainders and target gain of the sizing request, from runs on the built capacitors."""
 
 import argparse
 import dataclasses

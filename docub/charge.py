@@ -92,12 +92,13 @@ def read_gap(path=REQUEST):
     capacitance with every switch open, and the request's fitted remainder on it, zero where it has none."""
     try:
         table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        sources = solver.read_request(path)[5]
+    except (OSError, tomllib.TOMLDecodeError, solver.SizingError) as error:
         raise ChargeError(f"{path}: {error}") from None
     remainder = {node: 0.0 for node in solver.FLOATING}
-    for entry in table.get("parasitic", []):
-        if entry.get("part") == REMAINDER and entry.get("at") in remainder:
-            remainder[entry["at"]] += entry.get("ff", 0.0) * 1e-15
+    for where, part, value, _ in sources:
+        if part == REMAINDER and where in remainder:
+            remainder[where] += value
     found = {}
     for entry in table.get("gap", []):
         where, value = entry.get("at"), entry.get("ff")

@@ -48,7 +48,7 @@ The table gives each line's 50% falling edge after the falling edge of its phase
 | Signal line (p1, p2) | 29.18 ns | 29.21 ns |
 | Chopper flip (ch) | | 43.60 ns |
 
-Each line was fully off before the next one started to fall in runs of the edges bench on the schematic netlists at all three corners, made before the C3 bottom switches were widened and the plate-side dummies added. The widest margin is at slow_cold and the narrowest at fast_hot, where the node line starts 11 ns after the VCM line has opened.
+Each line was fully off before the next one started to fall in single-bench runs of the edges bench on the schematic netlists at all three corners, made on the circuits before commit 3a7001b, which widened the C3 bottom switches and added the plate-side dummies. The widest margin is at slow_cold and the narrowest at fast_hot, where the node line starts 11 ns after the VCM line has opened.
 
 ## Results
 
@@ -74,7 +74,7 @@ The main function is met: at typical the filter passes the 0.6 Vpp carrier with 
 | spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 5.92 | fast_hot (4.90 at typical) | missed on the schematic |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 22.19 | typical | missed on the schematic |
 
-The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The filter compresses at the carrier row's swing. On the capacitors of commit d01a30b the charge equations gave 0.928 at the carrier for a small signal, while the carrier run read 0.877 at 0.6 Vpp, both at typical. The sizing request therefore asks for a small-signal gain of 1.059, so that the carrier row is centred while the level dependence of the switch charge stands. The THD run at 0.8 Vpp reads a gain of 0.938 in the same sign-off run.
+The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The filter compresses at the carrier row's swing. On the capacitors of commit d01a30b the charge equations gave 0.928 at the carrier for a small signal, while a single-bench carrier run on the schematic netlists, with trapezoidal integration and the clock-edge corners, read 0.877 at 0.6 Vpp, both at typical. The sizing request therefore asks for a small-signal gain of 1.059, so that the carrier row is centred while the level dependence of the switch charge stands. The THD run at 0.8 Vpp reads a gain of 0.938 in the same sign-off run.
 
 ### CPU time
 
