@@ -116,6 +116,25 @@ def step_index(samples, min_step=1e-3, max_other=0.1):
     return index + 1
 
 
+def release_index(samples, min_step=1e-3, min_after=8):
+    """Index of the first sample after a moving input is cut to a constant."""
+    y = _samples(samples, "release samples", 3)
+    jumps = np.abs(np.diff(y))
+    moving = np.nonzero(jumps >= min_step)[0]
+    if moving.size == 0:
+        raise MeasurementError(f"no jump of at least {min_step:g}, so the input never moves")
+    index = int(moving[-1])
+    before = jumps[:index]
+    if before.size and jumps[index] <= np.max(before):
+        raise MeasurementError(
+            f"the last jump of {jumps[index]:.3g} is no larger than the {np.max(before):.3g} "
+            "before it, so the input is not cut")
+    if y.size - (index + 1) < min_after:
+        raise MeasurementError(
+            f"{y.size - (index + 1)} samples after the cut, {min_after} needed")
+    return index + 1
+
+
 # Carrier and harmonics
 
 def _whole_periods(y, fs, f_carrier):

@@ -26,7 +26,9 @@ LEVEL_COUNT = 5
 # TESTIN levels span x1's swing, 0.3 to 0.9 V at 1.2 V
 LEVEL_SPAN = 0.45
 OBSERVE_WINDOW = 10e-6
-LEVEL_TOLERANCE = 5e-3
+# A new TESTIN level starts where the pin moves by a third of the staircase's step. The
+# TESTIN gate's kicks through the tester's 1 kOhm move the pin by several mV within a level.
+LEVEL_TOLERANCE = 0.04
 TSEL_GLITCH = 1e-6
 THD_SOURCE_AMPLITUDE = 0.4
 
@@ -84,9 +86,23 @@ def ring():
     if running.size < 2:
         raise PostError(f"fewer than two PH1 edges after {RUN_START * 1e6:g} us")
     first = measure.step_index(waves.sample_before(time, vin, running))
+    return ring_figures(data, running[first + RING_SKIP:])
 
-    after = running[first + RING_SKIP:]
-    samples = waves.sample_before(time, data["v(vout)"], after)
+
+def ring_large():
+    data = load("ring", "v(ph1)", "v(vin)", "v(vout)")
+    edges = clock_edges(data)
+    running = edges[edges - waves.SAMPLE_LEAD >= RUN_START]
+    if running.size < 2:
+        raise PostError(f"fewer than two PH1 edges after {RUN_START * 1e6:g} us")
+
+    # The carrier is cut to VDD/2, so the free decay starts at the first sample after the cut
+    first = measure.release_index(waves.sample_before(data.time, data["v(vin)"], running))
+    return ring_figures(data, running[first + RING_SKIP:])
+
+
+def ring_figures(data, after):
+    samples = waves.sample_before(data.time, data["v(vout)"], after)
     fit = measure.ring_fit(samples, SAMPLE_RATE)
     return [("f0_khz", fit.f0 / 1e3), ("q", fit.q), ("ring_samples", samples.size)]
 
@@ -185,7 +201,7 @@ def levels(data, start, stop):
     inside = np.nonzero((time >= start) & (time <= stop))[0]
     plateaus, first = [], inside[0]
     for i in inside[1:]:
-        if abs(testin[i] - testin[first]) > LEVEL_TOLERANCE:
+        if abs(testin[i] - testin[first]) > LEVEL_TOLERANCE * supply:
             plateaus.append((first, i - 1))
             first = i
     plateaus.append((first, inside[-1]))
@@ -293,8 +309,8 @@ def settle_figures(name, pairs):
     return figures
 
 
-BENCHES = {"ring": ring, "carrier": carrier, "thd": thd, "testmode": testmode, "settle": settle,
-           "core_settle": core_settle}
+BENCHES = {"ring": ring, "ring_large": ring_large, "carrier": carrier, "thd": thd,
+           "testmode": testmode, "settle": settle, "core_settle": core_settle}
 
 
 def main(argv=None):

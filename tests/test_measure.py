@@ -4,8 +4,8 @@ from scipy.signal import lfilter
 
 from docub import measure
 
-from docub.measure import (MeasurementError, carrier_gain, regression_gain, ring_fit,
-                           step_index, thd_dbc)
+from docub.measure import (MeasurementError, carrier_gain, regression_gain, release_index,
+                           ring_fit, step_index, thd_dbc)
 
 FS = 200e3
 H_D, A1_D, A2_D = 0.029975, 1.845096, 0.940049
@@ -105,6 +105,28 @@ def test_step_index_takes_the_largest_jump_in_either_order():
     assert step_index(small_first, max_other=0.1) == 20
     large_first = np.concatenate([np.full(10, 0.60), np.full(10, 0.90), np.full(10, 0.92)])
     assert step_index(large_first, max_other=0.1) == 10
+
+
+# Cut of a moving input
+
+@pytest.mark.parametrize("phase", [0.25, 0.75])
+def test_release_index_finds_the_sample_after_the_cut(phase):
+    moving = 0.6 + 0.45 * np.sin(2 * np.pi * (np.arange(45) / 20 + phase - 44 / 20))
+    samples = np.concatenate([moving, np.full(30, 0.6)])
+    assert release_index(samples) == 45
+
+
+@pytest.mark.parametrize("samples, message", [
+    (np.full(30, 0.6), "never moves"),
+    (np.concatenate([0.6 + 0.45 * np.sin(2 * np.pi * ((np.arange(40) - 39) / 20 + 0.02)),
+                     np.full(30, 0.6)]), "not cut"),
+    (np.concatenate([0.6 + 0.45 * np.sin(2 * np.pi * (np.arange(45) / 20 + 0.25 - 44 / 20)),
+                     np.full(5, 0.6)]), "8 needed"),
+    (np.where(np.arange(30) == 4, np.inf, 0.6), "non-finite"),
+])
+def test_release_index_rejects_bad_input(samples, message):
+    with pytest.raises(MeasurementError, match=message):
+        release_index(samples)
 
 
 @pytest.mark.parametrize("samples, message", [

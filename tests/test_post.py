@@ -137,6 +137,42 @@ def test_ring_ignores_the_supply_ramp(tmp_path, monkeypatch, capsys):
     assert np.max(data["v(vin)"]) - np.min(data["v(vin)"]) > 10 * 0.05
 
 
+@pytest.mark.parametrize("carrier", [0.0, 0.02])
+def test_ring_large_fits_after_the_cut(carrier, tmp_path, monkeypatch, capsys):
+    def edit(columns):
+        time, vin = columns["time"], columns["v(vin)"]
+        # A 10 kHz carrier, smaller than the step, rides on VIN from 25 us until the step
+        moving = (time > 25e-6) & (time < 50e-6)
+        vin[moving] += carrier * np.sin(2 * np.pi * 10e3 * time[moving])
+
+    copy_waves(CASES / "post" / "ring.txt", tmp_path / "ring.txt", edit)
+    code, output = call_post("ring_large", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    found = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(found["f0_khz"]) == pytest.approx(10.0016, abs=1e-4)
+    assert float(found["q"]) == pytest.approx(5.0824, abs=1e-4)
+    assert float(found["ring_samples"]) == 138
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no cut", "never moves"),
+    ("later small step", "not cut"),
+])
+def test_ring_large_without_a_cut_fails(change, message, tmp_path, monkeypatch, capsys):
+    def edit(columns):
+        time, vin = columns["time"], columns["v(vin)"]
+        if change == "no cut":
+            vin[time > 1e-6] = 0.60
+        else:
+            vin[time > 400e-6] = 0.66
+
+    copy_waves(CASES / "post" / "ring.txt", tmp_path / "ring.txt", edit)
+    code, output = call_post("ring_large", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert message in output.err
+
+
 @pytest.mark.parametrize("change, message", [
     ("no step", "no step"),
     ("two steps", "second jump"),
@@ -366,6 +402,25 @@ def test_testmode_needs_levels_and_a_long_filter_run(change, message, tmp_path, 
     assert code != 0
     assert output.out == ""
     assert message in output.err
+
+
+def test_testmode_levels_hold_through_a_kick(tmp_path, monkeypatch, capsys):
+    def edit(columns):
+        time, testin = columns["time"], columns["v(testin)"]
+        # The pin sits 8 mV off for 3 us early in UGA2's last level, as a TESTIN kick leaves it,
+        # which splits the 15 us level into pieces shorter than the 10 us average at a 5 mV tolerance
+        kick = (time > 396e-6) & (time < 399e-6) & np.isclose(testin, 0.9, atol=0.02)
+        assert kick.any()
+        testin[kick] += 8e-3
+
+    copy_waves(CASES / "post" / "testmode.txt", tmp_path / "testmode.txt", edit)
+    code, output = call_post("testmode", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    found = dict(line.split(" = ") for line in output.out.splitlines())
+    expected = dict(figures(run_post("testmode", CASES / "post")))
+    assert set(found) == set(expected)
+    for name, value in expected.items():
+        assert float(found[name]) == pytest.approx(value, rel=1e-3, abs=1e-4)
 
 
 def test_short_carrier_run_fails(tmp_path, monkeypatch, capsys):
