@@ -31,7 +31,7 @@ def with_terms(parasitics, figures):
 def fit(data, caps, parasitics, gains, fs, gap, f0_hz, q):
     """(remainders, figures, model) such that the charge equations with the bench terms give the ring's f0 and
     Q. The terms are read again at each trial, since a node's own piece counts its jump at the gap capacitance
-    with the remainder."""
+    with the remainder. With no waves the request's own switch-charge terms are held."""
     for value, name in ((f0_hz, "f0"), (q, "Q")):
         if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise CalibrationError(f"the {name} must be a positive finite number, not {value!r}")
@@ -41,6 +41,8 @@ def fit(data, caps, parasitics, gains, fs, gap, f0_hz, q):
     def read(values):
         remainder = {node: value * 1e-15 for node, value in zip(solver.FLOATING, values)}
         trial = dataclasses.replace(parasitics, node={node: base[node] + remainder[node] for node in solver.FLOATING})
+        if data is None:
+            return {}, solver.charge_model(caps, trial, gains)
         figures = dict(charge.terms(data, caps, trial, {**gap, "remainder": remainder})[0])
         return figures, solver.charge_model(caps, with_terms(trial, figures), gains)
 
@@ -87,6 +89,20 @@ def _replace_block(text, header, match, values, source):
     return "".join(blocks)
 
 
+def _replace_corner_remainders(text, node, value, source):
+    """Set the fitted remainder of the node in every [[corner]] table, which holds the typical corner's."""
+    blocks = re.split(r"(?m)^(?=\[\[)", text)
+    corners = sum(block.startswith("[[corner]]") for block in blocks)
+    hits = [index for index, block in enumerate(blocks) if block.startswith("[[corner.parasitic]]")
+            and re.search(rf'(?m)^at = "{node}"$', block) and re.search(rf'(?m)^part = "{charge.REMAINDER}"$', block)]
+    if len(hits) != corners:
+        raise CalibrationError(f"{len(hits)} fitted remainders at {node} in {corners} [[corner]] tables, one each needed")
+    for index in hits:
+        block = re.sub(r"(?m)^ff = .*$", f"ff = {value:.5g}", blocks[index])
+        blocks[index] = re.sub(r'(?m)^source = ".*"$', f'source = "{source}"', block)
+    return "".join(blocks)
+
+
 def _replace_target_gain(text, gain):
     head, found, rest = text.partition("\n[target]\n")
     if not found:
@@ -100,34 +116,41 @@ def _replace_target_gain(text, gain):
 
 def rewrite(text, fitted, figures, ring, gain, runs):
     """The request with the bench terms, the remainders fitted to the ring's (f0, Q) and the target gain. The runs
-    are (the switch_charge run, the ring and carrier runs), for the sources."""
-    for term in solver.switch_charge_terms():
+    are (the switch_charge run, the ring and carrier runs), for the sources. With no bench figures the request's
+    switch-charge entries stay."""
+    for term in solver.switch_charge_terms() if figures else ():
         prefix = "_".join(term)
         match = {"at": term[0], "end": term[1], **({"level": term[2]} if len(term) == 3 else {})}
         text = _replace_block(text, "switch_charge", match,
                               {"q0_fc": figures[f"{prefix}_q0_fc"], "slope_ffv": figures[f"{prefix}_slope_ffv"]},
                               f"switch_charge bench, typical, {runs[0]}")
     for node in solver.FLOATING:
+        source = (f"fitted so that the charge equations with the other entries give the ring's f0 "
+                  f"({ring[0] / 1e3:.5g} kHz) and Q ({ring[1]:.5g}) at typical, {runs[1]}")
         text = _replace_block(text, "parasitic", {"at": node, "part": charge.REMAINDER}, {"ff": fitted[node] * 1e15},
-                              f"fitted so that the charge equations with the other entries give the ring's f0 "
-                              f"({ring[0] / 1e3:.5g} kHz) and Q ({ring[1]:.5g}) at typical, {runs[1]}")
+                              source)
+        text = _replace_corner_remainders(text, node, fitted[node] * 1e15, source)
     return _replace_target_gain(text, gain)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m docub.calibrate", description=__doc__)
-    parser.add_argument("waves", help="waveform file of the switch_charge bench at typical")
+    parser.add_argument("waves", nargs="?",
+                        help="waveform file of the switch_charge bench at typical (none holds the request's terms)")
     parser.add_argument("--f0-khz", type=float, required=True, help="the ring's f0 at typical")
     parser.add_argument("--q", type=float, required=True, help="the ring's Q at typical")
     parser.add_argument("--carrier-gain", type=float, required=True, help="the carrier gain at typical")
-    parser.add_argument("--waves-run", required=True, help="the run that gave the waves, for the sources")
+    parser.add_argument("--waves-run", help="the run that gave the waves, for the sources")
     parser.add_argument("--filter-run", required=True, help="the runs that gave the ring and carrier, for the sources")
     parser.add_argument("--request", default=str(charge.REQUEST))
     parser.add_argument("--caps", nargs=2, default=[str(path) for path in charge.CAPACITOR_NETLISTS])
     parser.add_argument("--write", action="store_true", help="write the values into the request")
     args = parser.parse_args(argv)
+    if (args.waves is None) != (args.waves_run is None):
+        print("docub.calibrate: give both the waves and --waves-run, or neither", file=sys.stderr)
+        return 1
     try:
-        data = waves.read(Path(args.waves))
+        data = waves.read(Path(args.waves)) if args.waves else None
         target, parasitics, gains = charge.read_request(args.request)
         fitted, figures, model = fit(data, charge.built_capacitors(args.caps), parasitics, gains, target.fs,
                                      charge.read_gap(args.request), args.f0_khz * 1e3, args.q)

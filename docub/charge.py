@@ -72,8 +72,11 @@ def built_capacitors(paths=CAPACITOR_NETLISTS):
             text = Path(path).read_text()
         except OSError as error:
             raise ChargeError(f"{path}: {error.strerror}") from None
-        for name, value in re.findall(r"(?m)^\* (\w+) solved [\d.]+ fF, built ([\d.]+) fF$", text):
-            found[name.lower()] = float(value) * 1e-15
+        # The wiring across a drawn capacitor's plates is in the extracted section, so it counts with the MIM
+        for name, value, across in re.findall(
+                r"(?m)^\* (\w+) solved [\d.]+ fF, built ([\d.]+) fF(?:, with ([\d.]+) fF of wiring across its plates)?$",
+                text):
+            found[name.lower()] = (float(value) + float(across or 0.0)) * 1e-15
     if missing := [name for name in solver.CAPACITORS if name not in found]:
         raise ChargeError(f"no built value of {', '.join(missing)} in {' '.join(str(p) for p in paths)}")
     return found

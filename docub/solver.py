@@ -865,7 +865,9 @@ def _read_terms(table, path, fs, label=""):
         leak_sources.append((where, phase, current * 1e-9, slope * 1e-9, entry["source"]))
     for entry in table.get("parasitic", []):
         where, value = entry.get("at"), entry.get("ff")
-        if not _number(value) or value < 0 or not entry.get("source"):
+        # A fitted remainder corrects the node's other entries and may take either sign
+        fitted = entry.get("part") == "fitted remainder" and where in FLOATING
+        if not _number(value) or (value < 0 and not fitted) or not entry.get("source"):
             raise SizingError(f"{path}: {label}the parasitic {entry!r} needs ff (zero or more) and a source")
         if entry.get("across"):
             if where not in CAPACITORS:

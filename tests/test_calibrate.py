@@ -147,3 +147,51 @@ def test_main_fails_on_missing_waves(tmp_path, capsys):
                              "--waves-run", "A", "--filter-run", "B", "--request", str(CASES / "request.toml"),
                              "--caps", str(CASES / "caps1.sp"), str(CASES / "caps2.sp")])
     assert status == 1 and "docub.calibrate" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("remainder_ff", [(4.0, 2.0), (-3.0, 6.0)])
+def test_fit_holds_the_request_terms_without_waves(case, remainder_ff):
+    _, caps, parasitics, gains, fs, gap = case
+    held = gap["remainder"]
+    moved = dataclasses.replace(parasitics, node={
+        node: parasitics.node[node] - held[node] + value * 1e-15 for node, value in zip(solver.FLOATING, remainder_ff)})
+    f0, q = solver.charge_model(caps, moved, gains).f0_q(fs)
+    fitted, figures, model = calibrate.fit(None, caps, parasitics, gains, fs, gap, f0, q)
+    assert fitted["x1"] == pytest.approx(remainder_ff[0] * 1e-15, abs=1e-20)
+    assert fitted["x2"] == pytest.approx(remainder_ff[1] * 1e-15, abs=1e-20)
+    assert figures == {}
+    assert calibrate.rewrite(REQUEST, fitted, figures, (f0, q), 1.0, (None, "run B")).count('source = "old"') == 5
+
+
+def test_main_needs_waves_and_their_run_together(capsys):
+    status = calibrate.main(["--f0-khz", "10", "--q", "5", "--carrier-gain", "1", "--waves-run", "A",
+                             "--filter-run", "B", "--request", str(CASES / "request.toml"),
+                             "--caps", str(CASES / "caps1.sp"), str(CASES / "caps2.sp")])
+    assert status == 1 and "or neither" in capsys.readouterr().err
+
+
+CORNER = """
+[[corner]]
+name = "slow_cold"
+
+[[corner.parasitic]]
+at = "x1"
+part = "fitted remainder"
+ff = 1.0
+source = "old"
+
+[[corner.parasitic]]
+at = "x2"
+part = "fitted remainder"
+ff = 2.0
+source = "old"
+"""
+
+
+def test_rewrite_sets_the_corner_remainders():
+    text = calibrate.rewrite(REQUEST + CORNER, {"x1": 5e-15, "x2": -7e-15}, {}, (9.9e3, 4.7), 1.06, (None, "run B"))
+    corner = text.split("[[corner]]")[1]
+    assert "ff = 5\n" in corner and "ff = -7\n" in corner and '"old"' not in corner
+    with pytest.raises(calibrate.CalibrationError, match="one each needed"):
+        calibrate.rewrite(REQUEST + CORNER.replace('at = "x2"', 'at = "x1"'), {"x1": 5e-15, "x2": -7e-15}, {},
+                          (9.9e3, 4.7), 1.06, (None, "run B"))

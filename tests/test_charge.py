@@ -167,6 +167,20 @@ def test_chop_that_does_not_toggle_fails(tmp_path, capsys):
     assert not found
 
 
+def test_built_capacitors_take_the_wiring_across_their_plates(tmp_path):
+    (tmp_path / "caps2.sp").write_text(
+        "* C4 solved 3556.929 fF, built 3536.404 fF, with 20.530 fF of wiring across its plates\n"
+        "* CS2 solved 1291.592 fF, built 1284.315 fF, with 7.250 fF of wiring across its plates\n"
+        "* CO2 solved 3400.000 fF, built 3400.000 fF\n"
+        "* C5 solved 4400.000 fF, built 4370.000 fF, with 30.000 fF of wiring across its plates\n"
+        "* C6 solved 140.000 fF, built 139.000 fF, with 1.000 fF of wiring across its plates\n")
+    caps = charge.built_capacitors([CASES / "caps1.sp", tmp_path / "caps2.sp"])
+    assert caps["c4"] == pytest.approx(3556.934e-15, abs=1e-20)
+    assert caps["cs2"] == pytest.approx(1291.565e-15, abs=1e-20)
+    assert caps["co2"] == pytest.approx(3400e-15, abs=1e-20)
+    assert caps["c1"] == pytest.approx(140e-15, abs=1e-20)
+
+
 def test_missing_inputs_fail(tmp_path, capsys, monkeypatch):
     status, found, err = figures(capsys, tmp_path / "absent.txt")
     assert status == 1 and "no such waveform file" in err

@@ -385,6 +385,25 @@ def test_negative_parasitic_fails():
         solver.solve(TARGET, Parasitics({"x1": -1e-15, "x2": 0.0}))
 
 
+@pytest.mark.parametrize("part, ff, fails", [("fitted remainder", -3.0, False), ("wiring", -3.0, True),
+                                               ("fitted remainder", float("nan"), True)])
+def test_only_a_fitted_remainder_may_be_negative(tmp_path, part, ff, fails):
+    request = tmp_path / "request.toml"
+    request.write_text(pathlib.Path("tests/cases/sizing_request.toml").read_text() + f"""
+[[parasitic]]
+at = "x1"
+part = "{part}"
+ff = {ff}
+source = "test case"
+""")
+    if fails:
+        with pytest.raises(SizingError, match="zero or more"):
+            solver.read_request(request)
+        return
+    base = solver.read_request(pathlib.Path("tests/cases/sizing_request.toml"))[1]
+    assert solver.read_request(request)[1].node["x1"] == pytest.approx(base.node["x1"] - 3e-15, abs=1e-21)
+
+
 def test_unknown_place_fails():
     with pytest.raises(SizingError, match="unknown"):
         solver.solve(TARGET, Parasitics({"x3": 1e-15}))
