@@ -317,12 +317,14 @@ def centroid_offsets(placed, columns, rows, pitch, position=None):
 # Order of the tracks in every channel and of the lines in the spine, which run side by side for up
 # to 300 um. The input node and the top plates keep off the spine and the MIM channels, and their
 # short tracks in the switch rows' channels have a free track either side. Cs2's bottom plate,
-# which floats once pb has opened, lies between vdd and vss.
+# which floats once pb has opened, lies between steady nets. UGA2's bias input lies beside vdd, and
+# vcm parts C6's bottom plate from UGA2's inner nets, which come next in the spine. With C6's plate
+# between ib and UGA2's class-AB node they took 12 and 13 fF from it.
 NET_ORDER = [
     "p1", "p1_b", "p1n", "p1n_b", "p1e", "p1e_b", "p2", "p2_b", "p2n", "p2n_b", "p2e", "p2e_b", "pb",
     "ch", "ch_b", "test2", "test2_b", "testin", "o1", "vin", "inn", "o2",
-    "vdd", "x2", "cs2_top", "cs2_bottom", "vss", "c4_bottom", "c4_top", "vcm", "t2", "c5_bottom",
-    "c6_bottom", "ib",
+    "vdd", "ib", "x2", "cs2_top", "cs2_bottom", "vss", "c4_bottom", "c4_top", "t2", "c5_bottom",
+    "c6_bottom", "vcm",
 ]
 
 # Each top-plate net takes whole columns of the array and joins its plates on TopMetal1 straight
