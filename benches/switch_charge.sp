@@ -7,17 +7,7 @@ Docub switch charge left on the input nodes at each phase end
 * level changes in the middle of PH2, where neither section samples its bench input
 .param change={start+3.65u}
 
-* supply ramps up, since the operating point at full supply does not converge
-vdd vdd 0 pwl(0 0 0.5u {vdd})
-vss vss 0 0
-
-* non-overlapping phases, 0.2 us gaps, through 50 ohm host drivers and 1 pF pins
-vph1 ph1_host 0 pulse(0 {vdd} {start} {edge} {edge} {phase-edge} {period})
-vph2 ph2_host 0 pulse(0 {vdd} {start+period/2} {edge} {edge} {phase-edge} {period})
-rph1 ph1_host ph1 50
-rph2 ph2_host ph2 50
-cph1 ph1 0 1p
-cph2 ph2 0 1p
+.include clocks.sp
 
 * Chop at fs/2, changing at the PH2 falling edge. It skips one change in the middle of each
 * six-period level, so that each sign of the alternating o1 meets both chop states. The times
