@@ -25,3 +25,7 @@ The figures below come from one run of each bench at each corner, made with `sig
 Settling, stability and start-up hold at every crossing. The UGA input capacitance spread misses its 8 fF at every crossing, as it does at the sign-off corners, for the cause that signoff/pending gives for that row. Nothing new failed, so no row was added.
 
 In the edges bench the PH1 VCM line was off 0.57 to 1.46 ns after PH1 fell, and the node line started 11.4 to 19.3 ns after it, so the lines kept their order at every crossing. The bottom line pb stayed within 1.3 mV of VDD through each PH2 start.
+
+## Large-step ring
+
+`make ring_large CORNER=typical` drives the filter with a carrier at the full input range, 0.9 Vpp at 1.2 V, so that o1 and o2 cross both input pairs' turn-off points, and cuts it to VDD/2 near a positive peak after 4.2 periods. The post fits the free decay after the cut. On the capacitors of commit e462ed8 the run of commit 12351e4 read 9.622 kHz and Q = 5.485, against 9.834 kHz and Q = 5.596 from the 0.3 V step of the ring bench on the same capacitors. The large swing lowers f0 by 2.2% and Q by 2.0%, which is the level dependence that also holds the carrier's gain down at 0.6 Vpp.

@@ -110,7 +110,9 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Layout tuned to one capacitor set.** Solved again, the capacitors failed LVS with floating top plates. The script had taken each unit's TopMetal1 to start 0.5 um inside the plate, while the kit's cells vary it from 0.095 to 0.525 um with the unit's size, so the joins ended 5 nm short on the new unit. The new pitch also put column centres off the 5 nm grid, which gave via width errors. The joins now read each unit's own TopMetal1, and the pitch stays on the grid. Four capacitor sets passed DRC and LVS after the change.
 
-**Extracted section off its prediction.** On the capacitors of commit ec5d126 the ring on the extracted cda2 read 10.721 kHz and Q = 7.703 at typical, where the charge equations with the extraction's wiring gave 9.798 kHz and 5.510. The node_step bench at typical on the same capacitors read x2's island 177 fF larger on the extraction than on the schematic in PH1 and 181 fF larger in PH2, while the request's wiring of those islands comes to about 115 and 146 fF. The rest, about 62 and 35 fF, is device capacitance that the schematic does not hold. One piece of it is a 6.2 um2 n-diffusion with 78 um of edge that Magic gives one of x2's dummies. In the charge equations each added fF on x2 moves f0 by about +0.25% and Q by +0.7%, so 40 fF there gives 10.77 kHz and Q = 7.2. The wiring between two switched plates (c4_top to t2, cs2_top and x2, about 14 fF in all) acts as a small switched capacitor of its own rather than as wiring to ground. Taken out of the wiring and switched as its plates are, it moves the prediction at typical from 9.795 to 9.113 kHz and Q from 5.54 to 4.53, so the charge equations with both corrections still fall short of the ring. The solver takes that wiring as wiring to ground for now, and the remainders carry what is not explained. We fitted the two remainders again to the ring on the extraction with the request's switch-charge terms held (x1 -12.5 fF, x2 +44.6 fF, in every corner's table too) and solved the capacitors again, which moved each by less than 1%. On those capacitors (commit e462ed8) the ring reads 9.834 kHz and Q = 5.596 at typical against the predicted 9.793 kHz and 5.530, and 10.743 kHz and 4.494 at fast_hot against 10.840 kHz and 4.452. At slow_cold it reads 8.565 kHz and 7.064 against 9.155 kHz and 5.536. The extraction about doubles the step from typical to slow_cold, from the predicted -6.5% to -12.9% (-10.4% on the capacitors of ec5d126), for a cause not found yet. node_step on the extraction moves x2's part from typical to slow_cold by only +4 fF. The switch_charge bench stopped on the extraction with 'timestep too small' 1.6 ns after a PH1 edge, and its post did not read the capacitors' new lines, so it now takes the filter rig's clock edges and breakpoints, and the post reads the wiring across each capacitor's plates with the MIM.
+**Extracted section off its prediction.** On the capacitors of commit ec5d126 the ring on the extracted cda2 read 10.721 kHz and Q = 7.703 at typical, where the charge equations with the extraction's wiring gave 9.798 kHz and 5.510. The node_step bench at typical on the same capacitors read x2's island 177 fF larger on the extraction than on the schematic in PH1 and 181 fF larger in PH2, while the request's wiring of those islands comes to about 115 and 146 fF. The rest, about 62 and 35 fF, is device capacitance that the schematic does not hold. One piece of it is a 6.2 um2 n-diffusion with 78 um of edge that Magic gives one of x2's dummies. In the charge equations each added fF on x2 moves f0 by about +0.25% and Q by +0.7%, so 40 fF there gives 10.77 kHz and Q = 7.2. The wiring between two switched plates (c4_top to t2, cs2_top and x2, about 14 fF in all) acts as a small switched capacitor of its own rather than as wiring to ground. Taken out of the wiring and switched as its plates are, it moves the prediction at typical from 9.795 to 9.113 kHz and Q from 5.54 to 4.53, so the charge equations with both corrections still fall short of the ring. The solver takes that wiring as wiring to ground for now, and the remainders carry what is not explained. We fitted the two remainders again to the ring on the extraction with the request's switch-charge terms held (x1 -12.5 fF, x2 +44.6 fF, in every corner's table too) and solved the capacitors again, which moved each by less than 1%. On those capacitors (commit e462ed8) the ring reads 9.834 kHz and Q = 5.596 at typical against the predicted 9.793 kHz and 5.530, and 10.743 kHz and 4.494 at fast_hot against 10.840 kHz and 4.452. At slow_cold it reads 8.565 kHz and 7.064 against 9.155 kHz and 5.536. The extraction about doubles the step from typical to slow_cold, from the predicted -6.5% to -12.9% (-10.4% on the capacitors of ec5d126), for a cause not found yet. node_step on the extraction moves x2's part from typical to slow_cold by only +4 fF. Parting C6's bottom plate from UGA2's bias input and class-AB node in the spine (12 and 13 fF before) moved the slow_cold ring by less than 0.001 kHz, so that coupling is not the cause. The switch_charge bench stopped on the extraction with 'timestep too small' 1.6 ns after a PH1 edge, and its post did not read the capacitors' new lines, so it now takes the filter rig's clock edges and breakpoints, and the post reads the wiring across each capacitor's plates with the MIM.
+
+**Carrier gain held by o2's swing.** On the capacitors of commit a370326 the 0.6 Vpp carrier reads 0.9239 at typical while the charge equations give 1.049 for a small signal at 10 kHz. Raising the target gain by that ratio (1.0589 to 1.1358, commit 12351e4) grew the unit to 155.7 fF and left the carrier at 0.9226, with o2 reaching 0.980 V against 0.964 V before, and it moved the ring at typical to 9.716 kHz and Q = 5.406. The carrier's gain is held by UGA2's output swing, not by the capacitor ratios, so we went back to the capacitors of commit a370326. Section 2 needs a smaller swing at o2 for the carrier row, which is a change of its scaling and of UGA2's output stage that we have not made.
 
 ## CI time
 
