@@ -35,6 +35,9 @@ THD_SOURCE_AMPLITUDE = 0.4
 # Samples right after the step may hold a partly sampled input, so the fit starts two
 # periods later, where the recursion has only the constant input left.
 RING_SKIP = 2
+# The fit needs the whole 0.25 ms record. Cut to 230 us, the slow_cold ring of commit f11f47a
+# moved Q by a tenth of its window, and cut to 200 us by a fifth.
+RING_SAMPLES = 37
 
 
 class PostError(ValueError):
@@ -86,7 +89,10 @@ def ring():
     if running.size < 2:
         raise PostError(f"fewer than two PH1 edges after {RUN_START * 1e6:g} us")
     first = measure.step_index(waves.sample_before(time, vin, running))
-    return ring_figures(data, running[first + RING_SKIP:])
+    after = running[first + RING_SKIP:]
+    if after.size < RING_SAMPLES:
+        raise PostError(f"{after.size} ring samples after the step, {RING_SAMPLES} needed")
+    return ring_figures(data, after)
 
 
 def ring_large():

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from docub import post, waves
+from docub import measure, post, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -135,6 +135,22 @@ def test_ring_ignores_the_supply_ramp(tmp_path, monkeypatch, capsys):
     data = waves.read(CASES / "post" / "ring.txt")
     assert data["v(vin)"][0] == 0.0
     assert np.max(data["v(vin)"]) - np.min(data["v(vin)"]) > 10 * 0.05
+
+
+def test_short_ring_run_fails(tmp_path, monkeypatch, capsys):
+    data = waves.read(CASES / "post" / "ring.txt")
+    edges = post.clock_edges(data)
+    running = edges[edges - waves.SAMPLE_LEAD >= post.RUN_START]
+    first = measure.step_index(waves.sample_before(data.time, data["v(vin)"], running))
+
+    # one sample fewer than the post needs
+    last = running[first + post.RING_SKIP + post.RING_SAMPLES - 2]
+    keep = data.time < last + 1e-6
+    write_waves(tmp_path / "ring.txt", data.names, [data[name][keep] for name in data.names])
+    code, output = call_post("ring", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert f"{post.RING_SAMPLES - 1} ring samples" in output.err
 
 
 @pytest.mark.parametrize("carrier", [0.0, 0.02])
