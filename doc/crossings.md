@@ -28,4 +28,4 @@ In the edges bench the PH1 VCM line was off 0.57 to 1.46 ns after PH1 fell, and 
 
 ## Large-step ring
 
-`make ring_large CORNER=typical` drives the filter with a carrier at the full input range, 0.9 Vpp at 1.2 V, so that o1 and o2 cross both input pairs' turn-off points, and cuts it to VDD/2 near a positive peak after 4.2 periods. The post fits the free decay after the cut. On the capacitors of commit e462ed8 the run of commit 12351e4 read 9.622 kHz and Q = 5.485, against 9.834 kHz and Q = 5.596 from the 0.3 V step of the ring bench on the same capacitors. The large swing lowers f0 by 2.2% and Q by 2.0%, which is the level dependence that also holds the carrier's gain down at 0.6 Vpp.
+`make ring_large CORNER=typical` drives the filter with a carrier at the full input range, 0.9 Vpp at 1.2 V, so that o1 and o2 cross both input pairs' turn-off points, and cuts it to VDD/2 near a positive peak after 4.2 periods. The post fits the free decay after the cut. On commit e462ed8 it read 9.622 kHz and Q = 5.485, against 9.834 kHz and Q = 5.596 from the 0.3 V step of the ring bench on the same capacitors. The large swing lowers f0 by 2.2% and Q by 2.0%, which is the level dependence that also holds the carrier's gain down at 0.6 Vpp.
