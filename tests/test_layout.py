@@ -117,12 +117,15 @@ def test_bottom_runs_share_one_net_and_cover_every_unit():
         assert run == sorted(run)
 
 
-def test_sensitive_tracks_have_a_free_track_either_side():
-    slots, count = layout.channel_slots({"vdd", "x2", "vss", "t2", "vcm", "p1"})
+# t2 comes last without vcm, and then its free track below counts in the channel
+@pytest.mark.parametrize("nets, spare", [({"vdd", "x2", "vss", "t2", "vcm", "p1"}, 1),
+                                         ({"vdd", "x2", "vss", "t2", "p1"}, 2)])
+def test_sensitive_tracks_have_a_free_track_either_side(nets, spare):
+    slots, count = layout.channel_slots(nets)
     used = set(slots.values())
     for net in ("x2", "t2"):
         assert slots[net] - 1 not in used and slots[net] + 1 not in used
-    assert count == max(used) + 2
+    assert count == max(used) + spare
 
 
 # Netlists

@@ -170,42 +170,25 @@ def test_ring_large_fits_after_the_cut(carrier, tmp_path, monkeypatch, capsys):
     assert float(found["ring_samples"]) == 138
 
 
-@pytest.mark.parametrize("change, message", [
-    ("no cut", "never moves"),
-    ("later small step", "not cut"),
+# VIN from 1 us on, the second step at 400 us, or a step while the filter is parked
+CHANGES = {"flat": (1e-6, 0.60), "later step": (400e-6, 0.62), "later small step": (400e-6, 0.66),
+           "step while parked": (12e-6, 0.65)}
+
+
+@pytest.mark.parametrize("bench, change, message", [
+    ("ring", "flat", "no step"),
+    ("ring", "later step", "second jump"),
+    ("ring", "step while parked", "no step"),
+    ("ring_large", "flat", "never moves"),
+    ("ring_large", "later small step", "not cut"),
 ])
-def test_ring_large_without_a_cut_fails(change, message, tmp_path, monkeypatch, capsys):
+def test_ring_without_one_step_or_cut_fails(bench, change, message, tmp_path, monkeypatch, capsys):
     def edit(columns):
-        time, vin = columns["time"], columns["v(vin)"]
-        if change == "no cut":
-            vin[time > 1e-6] = 0.60
-        else:
-            vin[time > 400e-6] = 0.66
+        after, level = CHANGES[change]
+        columns["v(vin)"][columns["time"] > after] = level
 
     copy_waves(CASES / "post" / "ring.txt", tmp_path / "ring.txt", edit)
-    code, output = call_post("ring_large", tmp_path, monkeypatch, capsys)
-    assert code != 0
-    assert output.out == ""
-    assert message in output.err
-
-
-@pytest.mark.parametrize("change, message", [
-    ("no step", "no step"),
-    ("two steps", "second jump"),
-    ("step while parked", "no step"),
-])
-def test_ring_without_one_step_fails(change, message, tmp_path, monkeypatch, capsys):
-    def edit(columns):
-        time, vin = columns["time"], columns["v(vin)"]
-        if change == "no step":
-            vin[time > 1e-6] = 0.60
-        elif change == "two steps":
-            vin[time > 400e-6] = 0.62
-        else:
-            vin[time > 12e-6] = 0.65
-
-    copy_waves(CASES / "post" / "ring.txt", tmp_path / "ring.txt", edit)
-    code, output = call_post("ring", tmp_path, monkeypatch, capsys)
+    code, output = call_post(bench, tmp_path, monkeypatch, capsys)
     assert code != 0
     assert output.out == ""
     assert message in output.err
