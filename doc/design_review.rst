@@ -30,8 +30,8 @@ stands on the pending list in signoff/pending.
      - Blocks the carrier on mismatched parts.
      - Both UGAs are chopper-stabilised at fs/2, so their offsets reach the loop where its gain is 40 times
        lower.
-     - The uga_offset row from uga_dc (200 samples at four conditions). The fixed-seed mismatch run of the
-       whole filter with the carrier at slow_cold is pending.
+     - The uga_offset row from uga_dc (200 samples at four conditions), and the mismatch rows of the
+       carrier, three fixed-seed samples at slow_cold in CI.
    * - 3
      - Input pairs sized for a 0.5 mV offset put 50 to 140 fF of level-dependent capacitance on x1 and x2,
        which moves f0 by about 7% across the swing at slow_cold.
@@ -39,7 +39,7 @@ stands on the pending list in signoff/pending.
      - With the chopper, offset no longer sets pair area. The pairs are small, so the pair that turns off
        changes the input capacitance by at most 10 fF.
      - uga_cin prints the input capacitance against level and its spread. The large-step ring that crosses
-       both turn-off points is pending.
+       both turn-off points (make ring_large) is recorded in the crossings record.
    * - 4
      - A 1 mV difference between the pair offsets over an 80 to 380 mV takeover moves the local gain by 0.3
        to 1.4%, which is an f0 of 8.0 to 12.1 kHz on one die and fails the gain row in 43 to 73% of samples.
@@ -97,7 +97,8 @@ stands on the pending list in signoff/pending.
      - Leaves the extracted-core rows unjudged.
      - A configuration of kind analog for the drawn core, with DRC, LVS and the UGA rows on its extracted
        netlist, and that netlist in the ring and carrier benches.
-     - Pending with the drawn core.
+     - signoff/core.toml on the drawn cda2, and the filter benches of signoff/docub.toml on its
+       extraction.
    * - 12
      - A bias that stays at its zero-current state reads a start-up time of a few microseconds, because the
        final current it settles to is the leakage itself.

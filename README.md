@@ -54,53 +54,52 @@ Each line was fully off before the next one started to fall in single-bench runs
 
 ## Results
 
-The sign-off run of commit ec5d126 in a clean clone (`.ci/run`) is the first with the filter benches on the extracted cda2 and the capacitors solved from its wiring. Section 1 and the other blocks ran on their schematic netlists. It ended SIGNOFF FAIL with exit status 1, because the rows it newly missed were not yet in its copy of signoff/pending, which now lists them with these figures. The ring reads 10.721 kHz and Q = 7.703 at typical, 9.602 kHz and 10.918 at slow_cold, and 11.572 kHz and 5.732 at fast_hot. The carrier reads 1.0585 at typical, 1.2549 at slow_cold and 0.4479 at fast_hot, and the supply power 248.4 uW at typical. The extracted section moves the poles well beyond what its wiring predicts, so the main function is no longer met at typical. The device, switch-charge and leakage terms of section 2 still come from its schematic and are to be measured on the extraction. The test-mode post failed at slow_cold on the shortened record. In its own configuration the drawn core passed (SIGNOFF PASS, area 62,119 um2, extracted).
+The sign-off run of commit 6c2cb6d in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the capacitors solved from its wiring and the two remainders fitted to the ring on it at typical. Section 1 and the other blocks ran on their schematic netlists. It ended SIGNOFF FAIL with exit status 1 for one cause alone: the four mismatch rows of o1 and o2, which it met, were still listed in its copy of signoff/pending. They are now off the list. Every other row it missed stands in signoff/pending with these figures. The drawn core passed in its own configuration (SIGNOFF PASS).
 
-The table below is from the earlier run of commit 2a9642f, before the section was drawn.
-
-The table comes from the sign-off run of commit 2a9642f in a clean clone (`.ci/run`). Every figure is simulated on the schematic netlists, with junction areas and estimated wire loads. No block is drawn yet, and the real-number model does not exist yet. Rows not met stand in signoff/pending with their reasons.
-
-The main function is met: at typical the filter passes the 0.6 Vpp carrier with a gain of 0.9829, and the ring reads 10.001 kHz and Q = 5.074. At fast_hot the poles move to 10.79 kHz and Q = 4.19, and the carrier gain falls to 0.687. The three slow_cold filter runs and the test-mode run at fast_hot stop with 'timestep too small', so the rows that need them are not measured at every corner. Settling, stability, start-up, offset and power are met.
+At typical the ring reads 9.836 kHz and Q = 5.602, inside their rows, and the charge equations predict 9.793 kHz and 5.530. The 0.1 Vpp carrier reads 1.0517, against 1.049 from the charge equations, but the 0.6 Vpp carrier reads 0.9240, below its 0.95, since UGA2's output swing compresses it. At fast_hot the ring reads 10.744 kHz and Q = 4.498, within 1% of the prediction in f0, and at slow_cold 8.566 kHz and Q = 7.071, 6.4% below it. Every filter run ended at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 0.9829 | typical | met on the schematic |
-| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.6866 | fast_hot (slow_cold stopped at 128.5 us) | missed on the schematic |
-| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 10.788 (10.001 at typical) | fast_hot (slow_cold stopped at 148.5 us) | missed on the schematic |
-| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 4.187 (5.074 at typical) | fast_hot (slow_cold stopped) | missed on the schematic |
+| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 0.9240 | typical | missed, extracted cda2 |
+| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.5799 | slow_cold (0.6128 at fast_hot) | missed, extracted cda2 |
+| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 8.566 (9.836 at typical, 10.744 at fast_hot) | slow_cold | missed, extracted cda2 |
+| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 7.071 (5.602 at typical, 4.498 at fast_hot) | slow_cold | missed, extracted cda2 |
 | UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98475 and 1.006 | 800 mismatch samples | missed on the schematic |
 | UGA offset sigma, untrimmed | at most 4 mV | 3.847 | slow_cold, 105 C, 200 samples | met on the schematic |
-| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.1542 | slow_cold, UGA1 in PH2 | met on the schematic |
-| loop phase margin of every feedback amplifier | at least 50 deg | 54.74 | fast_hot, UGA1 in PH1 | met on the schematic |
-| start-up time of the bias, fast and slow ramps | at most 20 us | 1.319 | slow_cold | met on the schematic |
-| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0053 | typical (fast_hot and slow_cold stopped at 243.5 and 155.9 us) | not measured at every corner |
-| supply power of the running filter | at most 300 uW | 248.3 | typical | met on the schematic |
-| THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -40.49 | typical | missed on the schematic |
-| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 20.32 | fast_hot (14.22 at typical) | missed on the schematic |
-| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 5.92 | fast_hot (4.90 at typical) | missed on the schematic |
+| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.051 | slow_cold | met |
+| loop phase margin of every feedback amplifier | at least 50 deg | 54.74 | fast_hot, UGA1 in PH1 | met |
+| start-up time of the bias, fast and slow ramps | at most 20 us | 1.318 | slow_cold | met on the schematic |
+| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0609 | fast_hot | met, extracted cda2 |
+| supply power of the running filter | at most 300 uW | 248.4 | typical | met, extracted cda2 |
+| o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.2553 and 0.8952 | slow_cold, 3 samples | met, extracted cda2 |
+| carrier gain under mismatch | 0.89 to 1.12 V/V | 0.5576 | slow_cold, 3 samples | missed, extracted cda2 |
+| THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -38.21 | typical | missed, extracted cda2 |
+| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0517 | typical | missed by 0.0017, extracted cda2 |
+| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 16.94 | typical | missed, extracted cda2 |
+| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 7.33 | typical | missed, extracted cda2 |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 22.19 | typical | missed on the schematic |
 
-The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured. The filter compresses at the carrier row's swing. On the capacitors of commit d01a30b the charge equations gave 0.928 at the carrier for a small signal, while a single-bench carrier run on the schematic netlists, with trapezoidal integration and the clock-edge corners, read 0.877 at 0.6 Vpp, both at typical. The sizing request therefore asks for a small-signal gain of 1.059, so that the carrier row is centred while the level dependence of the switch charge stands. The THD run at 0.8 Vpp reads a gain of 0.938 in the same sign-off run.
+The sign-off table of the tool says 'schematic' for every row, since section 1 and the other blocks have no layout. The rows marked extracted above ran with cda2's extraction. The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured.
 
 ### CPU time
 
-Each bench's time in the sign-off run of commit ec5d126, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). The carrier's six runs are the three corners and the three mismatch samples at slow_cold.
+Each bench's time in the sign-off run of commit 6c2cb6d, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). The carrier's six runs are the three corners and the three mismatch samples at slow_cold.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
 | bias_start | 3 | 0.5 | 0.2 |
-| carrier | 6 | 193.0 | 36.9 |
-| carrier_small | 1 | 26.7 | 26.7 |
-| ring | 3 | 74.1 | 25.1 |
-| switch_charge | 3 | 30.0 | 12.4 |
-| testmode | 3 | 59.8 | 20.5 |
-| thd | 1 | 31.0 | 31.0 |
+| carrier | 6 | 159.3 | 27.4 |
+| carrier_small | 1 | 27.3 | 27.3 |
+| ring | 3 | 51.6 | 17.6 |
+| switch_charge | 3 | 44.6 | 16.4 |
+| testmode | 3 | 49.5 | 16.9 |
+| thd | 1 | 29.9 | 29.9 |
 | uga_cin | 3 | 0.6 | 0.2 |
-| uga_dc | 800 | 47.6 | 0.2 |
-| uga_loop | 3 | 2.7 | 1.3 |
-| uga_settle | 1 | 6.2 | 6.2 |
+| uga_dc | 800 | 38.6 | 0.1 |
+| uga_loop | 3 | 2.2 | 1.0 |
+| uga_settle | 1 | 4.5 | 4.5 |
 
-The whole CI run took 78 minutes and 432 CPU minutes, against an aim of 30 minutes and 200 CPU minutes. The filter runs on the extracted section cost about 1.5 times their single-bench runs on the schematic.
+The whole CI run took 68 minutes and 405 CPU minutes, against an aim of 30 minutes and 200 CPU minutes. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
 
 ## Getting started
 
@@ -123,19 +122,19 @@ The project needs `signoff`, the tested sign-off command installed on this machi
 
 The second section, cda2, is drawn by `scripts/cda2_layout.py` from its netlists and the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, ntap1 and ptap1), so a new capacitor solve needs only `make layout`, which writes `build/layout/cda2.gds`. The transistors stand in rows above the MIM array, PMOS above NMOS, each row over a channel of Metal3 tracks, and every track runs right to its net's Metal4 line in a spine beside the array, where the ports are labelled.
 
-The top plates and the input node x2 keep off those long tracks, since their wiring capacitance does not follow the MIM between corners. Each top-plate net takes whole columns of the array: cs2_top the middle one, c4_top one on either side of it, and t2 (the tops of Co2, C5 and C6) three at each edge. Its plates are joined on TopMetal1 straight across the gaps, down each column and between neighbouring columns of one net, and columns of different nets stand 2.2 um further apart. The switches of the top plates and every device on x2, UGA2's input chopper among them, stand in a PMOS and an NMOS row of their own, centred right above the array. Below these two rows x2 and the top plates have the first tracks, short ones that span their pins alone, with a free track or a supply between them. Each run of a net's columns drops from there on Metal4 to a TopVia1 and a short TopMetal1 stub into its column nearest the centre. Bottom plates that follow one another down a column on one net are joined on Metal5, so only the lowest of each run has a tab to a track, and Cs2's bottom plate, which floats once pb has opened, lies between vdd and vss in the spine.
+The top plates and the input node x2 keep off those long tracks, since their wiring capacitance does not follow the MIM between corners. Each top-plate net takes whole columns of the array: cs2_top the middle one, c4_top one on either side of it, and t2 (the tops of Co2, C5 and C6) three at each edge. Its plates are joined on TopMetal1 straight across the gaps, down each column and between neighbouring columns of one net, and columns of different nets stand 2.2 um further apart. The switches of the top plates and every device on x2, UGA2's input chopper among them, stand in a PMOS and an NMOS row of their own, centred right above the array. Below these two rows x2 and the top plates have the first tracks, short ones that span their pins alone, with a free track or a supply between them. Each run of a net's columns drops from there on Metal4 to a TopVia1 and a short TopMetal1 stub into its column nearest the centre. Bottom plates that follow one another down a column on one net are joined on Metal5, so only the lowest of each run has a tab to a track, Cs2's bottom plate, which floats once pb has opened, lies between UGA2's bias input and vss in the spine, and vcm parts C6's bottom plate from UGA2's inner nets there.
 
-The 92 MIM units of the present caps2 stand in columns, each column on one top-plate net. Within each net's columns, equal units of each capacitor go out in point-symmetric pairs, ring by ring from the centre, and the left-over units of one capacitor (an odd whole unit and its trimmed unit) face each other across the centre. As `make layout` prints for the present capacitors, the area centroids lie 0.08 um (C4), 0.00 um (Cs2), 0.26 um (Co2) and 0.55 um (C5) from the array's centre. C6's single unit stands in the t2 column nearest the centre, 29.7 um from it. UGA2's two Miller capacitors stand in a row below the array.
+The 92 MIM units of the present caps2 stand in columns, each column on one top-plate net. Within each net's columns, equal units of each capacitor go out in point-symmetric pairs, ring by ring from the centre, and the left-over units of one capacitor (an odd whole unit and its trimmed unit) face each other across the centre. As `make layout` prints for the present capacitors, the area centroids lie 0.28 um (C4), 0.00 um (Cs2), 0.06 um (Co2) and 0.75 um (C5) from the array's centre. C6's single unit stands in the t2 column nearest the centre, 30.0 um from it. UGA2's two Miller capacitors stand in a row below the array.
 
-`signoff run signoff/core.toml` judges the drawn section in its own configuration of kind analog, which includes the locked `signoff/core.limits.toml`. It runs the kit's DRC deck, LVS against the netlists, the extraction, the core_settle bench on the extracted section, and a planted fault, a TopVia1 left out of the leftmost top-plate drop, which LVS must catch. `signoff/docub.toml` points cda2 at the same GDS, so the filter benches run its extracted netlist. Figures of the core's sign-off run at commit b4df6e6, on its extraction and the capacitors of commit c1fedd9:
+`signoff run signoff/core.toml` judges the drawn section in its own configuration of kind analog, which includes the locked `signoff/core.limits.toml`. It runs the kit's DRC deck, LVS against the netlists, the extraction, the core_settle bench on the extracted section, and a planted fault, a TopVia1 left out of the leftmost top-plate drop, which LVS must catch. `signoff/docub.toml` points cda2 at the same GDS, so the filter benches run its extracted netlist. Figures of the core's sign-off run of commit 6c2cb6d in a clean clone (`.ci/run`), on its extraction and the capacitors of commit a370326:
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
-| LVS | 205 devices and 27 ports match |
-| Area | 59,461 um2 |
-| Wiring capacitance | 3,011 fF in all |
-| UGA2 settling to 0.1% in PH2, slow_cold, extracted | 0.627 us (at most 1.5 us) |
+| LVS | netlists match uniquely |
+| Area | 63,842 um2 |
+| Wiring capacitance | 3,064 fF in all |
+| UGA2 settling to 0.1% in PH2, slow_cold, extracted | 0.869 us (at most 1.5 us) |
 | Planted fault (missing TopVia1 on one top-plate drop) | caught by LVS |
 
 The extracted wiring capacitance of the nets that set f0 and Q, with that of the first cut, which joined every plate through the channel tracks and the spine:
@@ -143,17 +142,17 @@ The extracted wiring capacitance of the nets that set f0 and Q, with that of the
 | Net | First cut (fF) | Now (fF) |
 |---|---|---|
 | x2 | 53.0 | 21.8 |
-| t2 | 490.3 | 132.5 |
-| c4_top | 385.8 | 68.4 |
-| cs2_top | 271.4 | 35.7 |
-| c4_bottom | 360.7 | 230.2 |
-| cs2_bottom | 203.5 | 121.6 |
-| c5_bottom | 373.9 | 323.3 |
-| c6_bottom | 114.6 | 107.0 |
-| o2 | 156.8 | 166.2 |
-| vcm | 463.6 | 258.4 |
+| t2 | 490.3 | 127.1 |
+| c4_top | 385.8 | 75.1 |
+| cs2_top | 271.4 | 33.3 |
+| c4_bottom | 360.7 | 239.4 |
+| cs2_bottom | 203.5 | 108.3 |
+| c5_bottom | 373.9 | 363.0 |
+| c6_bottom | 114.6 | 135.7 |
+| o2 | 156.8 | 166.0 |
+| vcm | 463.6 | 226.5 |
 
-Most of what is left on the top plates belongs to the MIM units themselves. The array extracted alone, plates and TopMetal1 bridges with no other wiring, puts about 120 fF on t2, 46 fF on c4_top and 22 fF on cs2_top, which is the fringe of each unit's TopMetal1 plate onto its own Metal5 bottom plate and the substrate, about 1.8 fF a unit. Those figures are for the capacitors of commit c1fedd9. On the present capacitors the extraction of commit ec5d126 gives 21.8 fF on x2, 125.4 fF on t2, 74.3 fF on c4_top and 33.1 fF on cs2_top, and the capacitors are solved from it.
+Most of what is left on the top plates belongs to the MIM units themselves. The array extracted alone, plates and TopMetal1 bridges with no other wiring, puts about 120 fF on t2, 46 fF on c4_top and 22 fF on cs2_top, which is the fringe of each unit's TopMetal1 plate onto its own Metal5 bottom plate and the substrate, about 1.8 fF a unit. Those figures are for the capacitors of commit c1fedd9. The capacitors are solved from the extraction of the present layout, which the request's wiring entries give.
 
 ![Layout of cda2](doc/cda2_layout.png)
 

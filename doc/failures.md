@@ -116,4 +116,14 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 ## CI time
 
-**CPU budget.** With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
+**CPU budget.** The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
+
+**Matrix solver.** On a copy of the ring deck run to 40 us at typical on commit f11f47a, ngspice spent 98.5 s of its 117.5 s of analysis loading the devices, nearly all of it in the PSP model, and 14.1 s factoring and solving the matrix with Sparse 1.3, the solver the benches use. The same run with KLU had not reached its end after 5.4 minutes, so we kept Sparse 1.3.
+
+**Shorter carrier record.** The carrier at typical on commit f11f47a read a gain of 1.0585 from its 0.36 ms record. Fitted on the same run ending at 330 us, it read 1.0798, and ending between 260 and 300 us, with two carrier periods, 0.970 to 1.289, while vout_min and o2_max moved by up to 80 mV. The pole at 10.72 kHz and Q = 7.7 sits close to the carrier and decays over about 230 us, so a shorter fit cannot tell the start-up mode from the carrier, and the carrier, 0.1 Vpp carrier and THD records keep their 0.36 ms.
+
+**Shorter ring record.** Cut from 250 us to 200 us, the ring at typical on commit f11f47a moved f0 by 0.0002 kHz and Q by 0.078, inside a tenth of their windows. At slow_cold, where Q is 10.9, the same cut moved Q by 0.33, and a cut to 230 us already by 0.16, so the ring keeps its 0.25 ms and its post now refuses fewer than 37 samples after the step.
+
+**Breakpoints of the filter rig.** Almost every time point of a running period falls at the four clock edges and the timed events after each phase end, about 1,300 a period at typical against some 70 elsewhere. On the 40 us copy of the ring deck at typical, dropping the breakpoint windows cut the Newton iterations by 14%, and keeping only the typical corner's windows, with edges of eight corners, by 17%. A deck cannot choose its corner's windows except by its supply, which would leave the other corners of that supply without theirs, so the rig keeps the windows of all three corners. Edges of eight corners cut the time points by 8% at typical and slow_cold and the CPU time by 5 to 6% at typical, and every carrier, ring and test-mode run with them ended at every corner. We kept sixteen, since the switch_charge, THD, 0.1 Vpp carrier and mismatch runs had not run with eight before the sign-off run. Edges of four corners saved 10% but let the step reach 0.37 ns on the edge, and we did not run them at the other corners.
+
+**uga_dc operating points.** Each sweep of the 800 uga_dc runs starts from an operating point from the all-zero start, which took about 2,720 Newton iterations at slow_cold and -40 C, against about 230 for the other 78 points of the sweep. The options gminfactor = 3 and noopiter cut the iterations at two of the four pairs of corner and temperature, but at slow_cold and -40 C one sweep fell back to the transient operating point and took 45% more. Sweeping down from the top cut the four runs without mismatch by 11% in all, from 42% fewer at slow_cold and -40 C to 25% more at slow_cold and 105 C, and over 20 fixed-seed samples at each of the four pairs it took 5% more iterations than the present sweeps (341,000 against 325,000), with the same gain and offset ranges, so the sweeps still rise from the bottom. One nested sweep with the chop state inside needed a new operating point at every flip.
