@@ -137,15 +137,15 @@ Prediction of the drawn capacitors, and the ring runs that check it:
 
 | Corner | f0 kHz | f0 error % | Q | Ring f0 kHz | Ring Q |
 |---|---|---|---|---|---|
-| typical | 9.7931 | -2.07 | 5.530 | 9.834 | 5.596 |
-| slow_cold | 9.1554 | -8.45 | 5.536 | 8.565 | 7.064 |
-| fast_hot | 10.8400 | +8.40 | 4.452 | 10.743 | 4.494 |
+| typical | 9.7931 | -2.07 | 5.530 | 9.836 | 5.602 |
+| slow_cold | 9.1554 | -8.45 | 5.536 | 8.566 | 7.072 |
+| fast_hot | 10.8400 | +8.40 | 4.452 | 10.744 | 4.498 |
 
 Ring runs:
 
-- typical: ring bench on the extracted cda2, single-bench run of commit e462ed8
-- slow_cold: ring bench on the extracted cda2, single-bench run of commit e462ed8
-- fast_hot: ring bench on the extracted cda2, single-bench run of commit e462ed8
+- typical: ring bench on the extracted cda2, sign-off run of commit 6c2cb6d
+- slow_cold: ring bench on the extracted cda2, sign-off run of commit 6c2cb6d
+- fast_hot: ring bench on the extracted cda2, sign-off run of commit 6c2cb6d
 
 Best choice at each unit within 150 pF, with the error of the worst corner as a share of its window:
 
