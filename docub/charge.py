@@ -11,7 +11,7 @@ import numpy as np
 from docub import solver, waves
 
 REQUEST = Path("design/sizing.toml")
-REMAINDER = "fitted remainder"
+REMAINDER = solver.REMAINDER
 CAPACITOR_NETLISTS = (Path("spice/caps1.sp"), Path("spice/caps2.sp"))
 
 # The first periods leave park and start the first level

@@ -79,35 +79,33 @@ def time_average(time, signal, start, stop):
 # Benches
 
 def ring():
-    data = load("ring", "v(ph1)", "v(vin)", "v(vout)")
-    time, vin = data.time, data["v(vin)"]
-    edges = clock_edges(data)
-
-    # VIN rises with the supply and the filter is parked until it runs, so the step is the
-    # largest jump between the PH1 samples of VIN taken once the filter runs.
-    running = edges[edges - waves.SAMPLE_LEAD >= RUN_START]
-    if running.size < 2:
-        raise PostError(f"fewer than two PH1 edges after {RUN_START * 1e6:g} us")
-    first = measure.step_index(waves.sample_before(time, vin, running))
-    after = running[first + RING_SKIP:]
-    if after.size < RING_SAMPLES:
-        raise PostError(f"{after.size} ring samples after the step, {RING_SAMPLES} needed")
-    return ring_figures(data, after)
+    data, running = running_edges()
+    first = measure.step_index(waves.sample_before(data.time, data["v(vin)"], running))
+    return ring_figures(data, running[first + RING_SKIP:])
 
 
 def ring_large():
-    data = load("ring", "v(ph1)", "v(vin)", "v(vout)")
-    edges = clock_edges(data)
-    running = edges[edges - waves.SAMPLE_LEAD >= RUN_START]
-    if running.size < 2:
-        raise PostError(f"fewer than two PH1 edges after {RUN_START * 1e6:g} us")
+    data, running = running_edges()
 
     # The carrier is cut to VDD/2, so the free decay starts at the first sample after the cut
     first = measure.release_index(waves.sample_before(data.time, data["v(vin)"], running))
     return ring_figures(data, running[first + RING_SKIP:])
 
 
+def running_edges():
+    """The ring record and its PH1 edges once the filter runs. VIN rises with the supply and the filter is
+    parked until then, so the step or cut is looked for among the PH1 samples after it."""
+    data = load("ring", "v(ph1)", "v(vin)", "v(vout)")
+    edges = clock_edges(data)
+    running = edges[edges - waves.SAMPLE_LEAD >= RUN_START]
+    if running.size < 2:
+        raise PostError(f"fewer than two PH1 edges after {RUN_START * 1e6:g} us")
+    return data, running
+
+
 def ring_figures(data, after):
+    if after.size < RING_SAMPLES:
+        raise PostError(f"{after.size} ring samples after the step, {RING_SAMPLES} needed")
     samples = waves.sample_before(data.time, data["v(vout)"], after)
     fit = measure.ring_fit(samples, SAMPLE_RATE)
     return [("f0_khz", fit.f0 / 1e3), ("q", fit.q), ("ring_samples", samples.size)]

@@ -36,6 +36,9 @@ MIM_AREA = 1.5
 MIM_EDGE = 0.04
 GRID_UM = 0.005
 
+# Part name of the request's entries fitted to the ring
+REMAINDER = "fitted remainder"
+
 
 class SizingError(ValueError):
     """The request or the parasitics cannot give a physical design."""
@@ -866,7 +869,7 @@ def _read_terms(table, path, fs, label=""):
     for entry in table.get("parasitic", []):
         where, value = entry.get("at"), entry.get("ff")
         # A fitted remainder corrects the node's other entries and may take either sign
-        fitted = entry.get("part") == "fitted remainder" and where in FLOATING
+        fitted = entry.get("part") == REMAINDER and where in FLOATING
         if not _number(value) or (value < 0 and not fitted) or not entry.get("source"):
             raise SizingError(f"{path}: {label}the parasitic {entry!r} needs ff (zero or more) and a source")
         if entry.get("across"):

@@ -54,7 +54,7 @@ Each line was fully off before the next one started to fall in single-bench runs
 
 ## Results
 
-The sign-off run of commit 6c2cb6d in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the capacitors solved from its wiring and the two remainders fitted to the ring on it at typical. Section 1 and the other blocks ran on their schematic netlists. It ended SIGNOFF FAIL with exit status 1 for one cause alone: the four mismatch rows of o1 and o2, which it met, were still listed in its copy of signoff/pending. They are now off the list. Every other row it missed stands in signoff/pending with these figures. The drawn core passed in its own configuration (SIGNOFF PASS).
+The sign-off run of commit 6c2cb6d in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the capacitors solved from its wiring and the two remainders fitted to the ring on it at typical. Section 1 and the other blocks ran on their schematic netlists. It ended SIGNOFF FAIL with exit status 1 for one cause alone: the four mismatch rows of o1 and o2, which it met, were still listed in its copy of signoff/pending. They are now off the list, and no whole CI run has followed yet, so a green `.ci/run` on a clean clone is still to be shown. Every other row it missed stands in signoff/pending with these figures. The drawn core passed in its own configuration (SIGNOFF PASS).
 
 At typical the ring reads 9.836 kHz and Q = 5.602, inside their rows, and the charge equations predict 9.793 kHz and 5.530. The 0.1 Vpp carrier reads 1.0517, against 1.049 from the charge equations, but the 0.6 Vpp carrier reads 0.9240, below its 0.95, since UGA2's output swing compresses it. At fast_hot the ring reads 10.744 kHz and Q = 4.498, within 1% of the prediction in f0, and at slow_cold 8.566 kHz and Q = 7.071, 6.4% below it. Every filter run ended at every corner.
 
@@ -137,7 +137,7 @@ The 92 MIM units of the present caps2 stand in columns, each column on one top-p
 | UGA2 settling to 0.1% in PH2, slow_cold, extracted | 0.869 us (at most 1.5 us) |
 | Planted fault (missing TopVia1 on one top-plate drop) | caught by LVS |
 
-The extracted wiring capacitance of the nets that set f0 and Q, with that of the first cut, which joined every plate through the channel tracks and the spine:
+The extracted wiring capacitance of the nets that set f0 and Q, now from the extraction in the core's sign-off run of commit 6c2cb6d, with that of the first cut, which joined every plate through the channel tracks and the spine:
 
 | Net | First cut (fF) | Now (fF) |
 |---|---|---|
