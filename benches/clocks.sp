@@ -20,30 +20,22 @@ vdd vdd 0 pwl(0 0
 vss vss 0 0
 
 * non-overlapping phases, 0.2 us gaps, through 50 ohm host drivers
-* Each edge has 16 corners, so that the time step stays at 0.25 ns through it. Left free, the step
-* doubled up the edge until one step spanned the first gates' switching, and from that state no
-* smaller step converged.
+* Each edge has 8 corners, 0.5 ns apart. In the switch_charge runs of commit 3927a7f they held
+* the time step at 0.27 ns or less through each edge, at all three corners, where 16 corners held
+* it at 0.14 ns for 8% more time points.
+* Left free, the step doubled up the edge until one step spanned the first gates' switching, and
+* from that state no smaller step converged.
 vph1 ph1_host 0 pwl(
-+ 0 0 {edge*1/16} {vdd*1/16} {edge*2/16} {vdd*2/16} {edge*3/16} {vdd*3/16}
-+ {edge*4/16} {vdd*4/16} {edge*5/16} {vdd*5/16} {edge*6/16} {vdd*6/16} {edge*7/16} {vdd*7/16}
-+ {edge*8/16} {vdd*8/16} {edge*9/16} {vdd*9/16} {edge*10/16} {vdd*10/16} {edge*11/16} {vdd*11/16}
-+ {edge*12/16} {vdd*12/16} {edge*13/16} {vdd*13/16} {edge*14/16} {vdd*14/16} {edge*15/16} {vdd*15/16}
-+ {edge*16/16} {vdd*16/16} {phase} {vdd} {phase+edge*1/16} {vdd*15/16} {phase+edge*2/16} {vdd*14/16}
-+ {phase+edge*3/16} {vdd*13/16} {phase+edge*4/16} {vdd*12/16} {phase+edge*5/16} {vdd*11/16} {phase+edge*6/16} {vdd*10/16}
-+ {phase+edge*7/16} {vdd*9/16} {phase+edge*8/16} {vdd*8/16} {phase+edge*9/16} {vdd*7/16} {phase+edge*10/16} {vdd*6/16}
-+ {phase+edge*11/16} {vdd*5/16} {phase+edge*12/16} {vdd*4/16} {phase+edge*13/16} {vdd*3/16} {phase+edge*14/16} {vdd*2/16}
-+ {phase+edge*15/16} {vdd*1/16} {phase+edge*16/16} {vdd*0/16} {period} 0)
++ 0 0 {edge*1/8} {vdd*1/8} {edge*2/8} {vdd*2/8} {edge*3/8} {vdd*3/8} {edge*4/8} {vdd*4/8}
++ {edge*5/8} {vdd*5/8} {edge*6/8} {vdd*6/8} {edge*7/8} {vdd*7/8} {edge*8/8} {vdd*8/8} {phase} {vdd}
++ {phase+edge*1/8} {vdd*7/8} {phase+edge*2/8} {vdd*6/8} {phase+edge*3/8} {vdd*5/8} {phase+edge*4/8} {vdd*4/8}
++ {phase+edge*5/8} {vdd*3/8} {phase+edge*6/8} {vdd*2/8} {phase+edge*7/8} {vdd*1/8} {phase+edge*8/8} {vdd*0/8} {period} 0)
 + r=0 td={start}
 vph2 ph2_host 0 pwl(
-+ 0 0 {edge*1/16} {vdd*1/16} {edge*2/16} {vdd*2/16} {edge*3/16} {vdd*3/16}
-+ {edge*4/16} {vdd*4/16} {edge*5/16} {vdd*5/16} {edge*6/16} {vdd*6/16} {edge*7/16} {vdd*7/16}
-+ {edge*8/16} {vdd*8/16} {edge*9/16} {vdd*9/16} {edge*10/16} {vdd*10/16} {edge*11/16} {vdd*11/16}
-+ {edge*12/16} {vdd*12/16} {edge*13/16} {vdd*13/16} {edge*14/16} {vdd*14/16} {edge*15/16} {vdd*15/16}
-+ {edge*16/16} {vdd*16/16} {phase} {vdd} {phase+edge*1/16} {vdd*15/16} {phase+edge*2/16} {vdd*14/16}
-+ {phase+edge*3/16} {vdd*13/16} {phase+edge*4/16} {vdd*12/16} {phase+edge*5/16} {vdd*11/16} {phase+edge*6/16} {vdd*10/16}
-+ {phase+edge*7/16} {vdd*9/16} {phase+edge*8/16} {vdd*8/16} {phase+edge*9/16} {vdd*7/16} {phase+edge*10/16} {vdd*6/16}
-+ {phase+edge*11/16} {vdd*5/16} {phase+edge*12/16} {vdd*4/16} {phase+edge*13/16} {vdd*3/16} {phase+edge*14/16} {vdd*2/16}
-+ {phase+edge*15/16} {vdd*1/16} {phase+edge*16/16} {vdd*0/16} {period} 0)
++ 0 0 {edge*1/8} {vdd*1/8} {edge*2/8} {vdd*2/8} {edge*3/8} {vdd*3/8} {edge*4/8} {vdd*4/8}
++ {edge*5/8} {vdd*5/8} {edge*6/8} {vdd*6/8} {edge*7/8} {vdd*7/8} {edge*8/8} {vdd*8/8} {phase} {vdd}
++ {phase+edge*1/8} {vdd*7/8} {phase+edge*2/8} {vdd*6/8} {phase+edge*3/8} {vdd*5/8} {phase+edge*4/8} {vdd*4/8}
++ {phase+edge*5/8} {vdd*3/8} {phase+edge*6/8} {vdd*2/8} {phase+edge*7/8} {vdd*1/8} {phase+edge*8/8} {vdd*0/8} {period} 0)
 + r=0 td={start+period/2}
 rph1 ph1_host ph1 50
 rph2 ph2_host ph2 50

@@ -20,15 +20,20 @@ SETTLE_START = 50e-6
 POLE_START = (0.969561, 0.313040)
 # The regression needs no steady state, only one carrier period of samples from the
 # running filter, which takes x1 over its whole swing.
-FILTER_START = 25e-6
 FILTER_SPAN = 1 / CARRIER
 LEVEL_COUNT = 5
+# A level counts from where TSEL has passed the synchronizer, up to two PH2 periods, and
+# the test follower has settled. At slow_cold on commit 6c2cb6d, an average starting 1 us
+# after a TESTIN step read 0.08 mV off, and one starting 2 us after it within 0.006 mV.
+TSEL_DELAY = 2 / SAMPLE_RATE
+LEVEL_SETTLE = 2e-6
 # TESTIN levels span x1's swing, 0.3 to 0.9 V at 1.2 V
 LEVEL_SPAN = 0.45
 OBSERVE_WINDOW = 10e-6
 # A new TESTIN level starts where the pin moves by a third of the staircase's step. The
 # TESTIN gate's kicks through the tester's 1 kOhm move the pin by several mV within a level.
 LEVEL_TOLERANCE = 0.04
+LEVEL_RAMP = 0.1e-6
 TSEL_GLITCH = 1e-6
 THD_SOURCE_AMPLITUDE = 0.4
 
@@ -178,7 +183,7 @@ def tsel_segments(data):
 
 def filter_gains(data, edges, start, stop):
     time = data.time
-    index = np.nonzero((edges - waves.SAMPLE_LEAD >= max(start, FILTER_START))
+    index = np.nonzero((edges - waves.SAMPLE_LEAD >= max(start, RUN_START))
                        & (edges + PHASE_OFFSET <= stop))[0]
     if index.size < 4:
         raise PostError(f"only {index.size} clock periods in the running segment")
@@ -204,23 +209,28 @@ def levels(data, start, stop):
     supply = waves.clock_high(data["v(ph1)"])
     inside = np.nonzero((time >= start) & (time <= stop))[0]
     plateaus, first = [], inside[0]
+    reference = testin[first]
     for i in inside[1:]:
-        if abs(testin[i] - testin[first]) > LEVEL_TOLERANCE * supply:
+        # The first samples of a level may fall on the tester's 10 ns step, so the level's
+        # reference follows the pin for LEVEL_RAMP.
+        if time[i] - time[first] < LEVEL_RAMP:
+            reference = testin[i]
+        elif abs(testin[i] - reference) > LEVEL_TOLERANCE * supply:
             plateaus.append((first, i - 1))
-            first = i
+            first, reference = i, testin[i]
     plateaus.append((first, inside[-1]))
 
     # Each level is averaged over the last whole chop period of its plateau.
     average = CHOP_PERIOD
     inputs, outputs = [], []
     for first, last in plateaus:
-        if time[last] - time[first] < average:
-            continue
         end = time[last]
+        if end - average < max(time[first], start + TSEL_DELAY) + LEVEL_SETTLE:
+            continue
         inputs.append(time_average(time, testin, end - average, end))
         outputs.append(time_average(time, data["v(testout)"], end - average, end))
     if len(inputs) < LEVEL_COUNT:
-        raise PostError(f"{len(inputs)} TESTIN levels of at least {average * 1e6:g} us, "
+        raise PostError(f"{len(inputs)} TESTIN levels settled for a {average * 1e6:g} us average, "
                         f"{LEVEL_COUNT} needed")
     if max(inputs) - min(inputs) < LEVEL_SPAN * supply:
         raise PostError(f"TESTIN levels span {max(inputs) - min(inputs):.3g} V, less than "
@@ -245,6 +255,9 @@ def testmode():
         ]
 
     start, stop = segments[0b11]
+    if stop - OBSERVE_WINDOW < start + TSEL_DELAY + LEVEL_SETTLE:
+        raise PostError(f"TSEL = 11 lasts {(stop - start) * 1e6:.4g} us, less than "
+                        f"{(TSEL_DELAY + LEVEL_SETTLE + OBSERVE_WINDOW) * 1e6:g} us")
     window = data.window(stop - OBSERVE_WINDOW, stop)
     error = data["v(testout)"][window] - data["v(vcm)"][window]
     figures.append(("observe_error_mv", 1e3 * np.max(np.abs(error))))

@@ -380,6 +380,9 @@ def test_missing_tsel_segment_fails(tmp_path, monkeypatch, capsys):
     ("four levels", "5 needed"),
     ("narrow levels", "span"),
     ("short filter run", "less than 100 us"),
+    ("unsettled level", "5 needed"),
+    ("level before the synchronizer", "5 needed"),
+    ("short observe", "less than 22 us"),
 ])
 def test_testmode_needs_levels_and_a_long_filter_run(change, message, tmp_path, monkeypatch,
                                                      capsys):
@@ -392,15 +395,36 @@ def test_testmode_needs_levels_and_a_long_filter_run(change, message, tmp_path, 
             testin[np.isclose(testin, 0.75) & (time > 300e-6) & (time < 420e-6)] = level
         elif change == "narrow levels":
             testin[:] = 0.60 + 0.5 * (testin - 0.60)
-        else:
+        elif change == "short filter run":
             # UGA1's test segment starts at 110 us
             columns["v(tsel0)"][(time > 110e-6) & (time < 240e-6)] = 1.2
+        elif change == "unsettled level":
+            # UGA1's second level starts 5 us late and holds for 10 us, the length of its average
+            late = (time > 265e-6) & (time < 269e-6)
+            testin[late] = testin[np.searchsorted(time, 264e-6)]
+        elif change == "level before the synchronizer":
+            # UGA1's test segment starts 10 us into its first level
+            columns["v(tsel0)"][(time > 239e-6) & (time < 250e-6)] = 0.0
+        else:
+            # TSEL = 11 starts 10 us late
+            columns["v(tsel0)"][(time > 409e-6) & (time < 420e-6)] = 0.0
 
     copy_waves(CASES / "post" / "testmode.txt", tmp_path / "testmode.txt", edit)
     code, output = call_post("testmode", tmp_path, monkeypatch, capsys)
     assert code != 0
     assert output.out == ""
     assert message in output.err
+
+
+def assert_edited_testmode_reads_the_same(edit, tmp_path, monkeypatch, capsys):
+    copy_waves(CASES / "post" / "testmode.txt", tmp_path / "testmode.txt", edit)
+    code, output = call_post("testmode", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    found = dict(line.split(" = ") for line in output.out.splitlines())
+    expected = dict(figures(run_post("testmode", CASES / "post")))
+    assert set(found) == set(expected)
+    for name, value in expected.items():
+        assert float(found[name]) == pytest.approx(value, rel=1e-3, abs=1e-4)
 
 
 def test_testmode_levels_hold_through_a_kick(tmp_path, monkeypatch, capsys):
@@ -412,14 +436,22 @@ def test_testmode_levels_hold_through_a_kick(tmp_path, monkeypatch, capsys):
         assert kick.any()
         testin[kick] += 8e-3
 
-    copy_waves(CASES / "post" / "testmode.txt", tmp_path / "testmode.txt", edit)
-    code, output = call_post("testmode", tmp_path, monkeypatch, capsys)
-    assert code == 0, output.err
-    found = dict(line.split(" = ") for line in output.out.splitlines())
-    expected = dict(figures(run_post("testmode", CASES / "post")))
-    assert set(found) == set(expected)
-    for name, value in expected.items():
-        assert float(found[name]) == pytest.approx(value, rel=1e-3, abs=1e-4)
+    assert_edited_testmode_reads_the_same(edit, tmp_path, monkeypatch, capsys)
+
+
+def test_testmode_level_starting_on_the_step(tmp_path, monkeypatch, capsys):
+    def edit(columns):
+        time, testin = columns["time"], columns["v(testin)"]
+        # UGA1's third level starts 45 mV short of its value, as on the tester's step, and a
+        # 5 mV kick 5 us later sits 50 mV from that first sample
+        first = np.searchsorted(time, 280e-6)
+        assert np.isclose(testin[first], 0.60)
+        testin[first] = 0.555
+        kick = np.isclose(time, 284.99e-6, rtol=0, atol=1e-9)
+        assert kick.sum() == 1
+        testin[kick] += 5e-3
+
+    assert_edited_testmode_reads_the_same(edit, tmp_path, monkeypatch, capsys)
 
 
 def test_short_carrier_run_fails(tmp_path, monkeypatch, capsys):

@@ -126,10 +126,10 @@ def testmode():
     code = np.concatenate([np.zeros(run), np.ones(test), np.full(test, 2), np.full(5, 3)])
     vcm = np.full(periods, 0.60)
 
-    # Running filter: UGA1 gain 0.998, UGA2 gain 0.996, and a wrong gain while parked
+    # Running filter: UGA1 gain 0.998, UGA2 gain 0.996, and a wrong gain while parked to 20 us
     x1 = [0.60 + 0.2 * rng.uniform(-1, 1, periods) for _ in range(2)]
     x2 = [0.60 + 0.2 * rng.uniform(-1, 1, periods) for _ in range(2)]
-    parked = np.arange(periods) < 5
+    parked = np.arange(periods) < 4
     o1 = [np.where(parked, 0.5, 0.998) * x + 1e-3 + 4e-3 * chop for x in x1]
     o2 = [np.where(parked, 0.5, 0.996) * x - 2e-3 - 3e-3 * chop for x in x2]
 

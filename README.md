@@ -54,28 +54,28 @@ Each line was fully off before the next one started to fall in single-bench runs
 
 ## Results
 
-The sign-off run of commit 6c2cb6d in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the capacitors solved from its wiring and the two remainders fitted to the ring on it at typical. Section 1 and the other blocks ran on their schematic netlists. It ended SIGNOFF FAIL with exit status 1 for one cause alone: the four mismatch rows of o1 and o2, which it met, were still listed in its copy of signoff/pending. They are now off the list, and no whole CI run has followed yet, so a green `.ci/run` on a clean clone is still to be shown. Every other row it missed stands in signoff/pending with these figures. The drawn core passed in its own configuration (SIGNOFF PASS).
+The sign-off run of commit 7618b8c in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the capacitors solved from its wiring and the two remainders fitted to the ring on it at typical. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration ended SIGNOFF OPEN, since every row it missed stands in signoff/pending with these figures.
 
-At typical the ring reads 9.836 kHz and Q = 5.602, inside their rows, and the charge equations predict 9.793 kHz and 5.530. The 0.1 Vpp carrier reads 1.0517, against 1.049 from the charge equations, but the 0.6 Vpp carrier reads 0.9240, below its 0.95, since UGA2's output swing compresses it. At fast_hot the ring reads 10.744 kHz and Q = 4.498, within 1% of the prediction in f0, and at slow_cold 8.566 kHz and Q = 7.071, 6.4% below it. Every filter run ended at every corner.
+At typical the ring reads 9.833 kHz and Q = 5.603, inside their rows, and the charge equations predict 9.793 kHz and 5.530. The 0.1 Vpp carrier reads 1.0526, against 1.049 from the charge equations, but the 0.6 Vpp carrier reads 0.9242, below its 0.95, since the poles move with the level (record of design failures, section Drawn core). At fast_hot the ring reads 10.746 kHz and Q = 4.496, within 1% of the prediction in f0, and at slow_cold 8.566 kHz and Q = 7.072, 6.4% below it. Every filter run ended at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 0.9240 | typical | missed, extracted cda2 |
-| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.5799 | slow_cold (0.6128 at fast_hot) | missed, extracted cda2 |
-| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 8.566 (9.836 at typical, 10.744 at fast_hot) | slow_cold | missed, extracted cda2 |
-| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 7.071 (5.602 at typical, 4.498 at fast_hot) | slow_cold | missed, extracted cda2 |
+| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 0.9242 | typical | missed, extracted cda2 |
+| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.5798 | slow_cold (0.6127 at fast_hot) | missed, extracted cda2 |
+| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 8.566 (9.833 at typical, 10.746 at fast_hot) | slow_cold | missed, extracted cda2 |
+| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 7.072 (5.603 at typical, 4.496 at fast_hot) | slow_cold | missed, extracted cda2 |
 | UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98475 and 1.006 | 800 mismatch samples | missed on the schematic |
 | UGA offset sigma, untrimmed | at most 4 mV | 3.847 | slow_cold, 105 C, 200 samples | met on the schematic |
-| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.051 | slow_cold | met |
-| loop phase margin of every feedback amplifier | at least 50 deg | 54.74 | fast_hot, UGA1 in PH1 | met |
+| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.051 | slow_cold | met on the schematic |
+| loop phase margin of every feedback amplifier | at least 50 deg | 54.74 | fast_hot, UGA1 in PH1 | met on the schematic |
 | start-up time of the bias, fast and slow ramps | at most 20 us | 1.318 | slow_cold | met on the schematic |
-| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0609 | fast_hot | met, extracted cda2 |
+| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0590 | fast_hot | met, extracted cda2 |
 | supply power of the running filter | at most 300 uW | 248.4 | typical | met, extracted cda2 |
-| o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.2553 and 0.8952 | slow_cold, 3 samples | met, extracted cda2 |
-| carrier gain under mismatch | 0.89 to 1.12 V/V | 0.5576 | slow_cold, 3 samples | missed, extracted cda2 |
+| o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.2553 and 0.8953 | slow_cold, 3 samples | met, extracted cda2 |
+| carrier gain under mismatch | 0.89 to 1.12 V/V | 0.5755 | slow_cold, 3 samples | missed, extracted cda2 |
 | THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -38.21 | typical | missed, extracted cda2 |
-| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0517 | typical | missed by 0.0017, extracted cda2 |
-| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 16.94 | typical | missed, extracted cda2 |
+| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0526 | typical | missed by 0.0026, extracted cda2 |
+| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 16.92 | typical | missed, extracted cda2 |
 | spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 7.33 | typical | missed, extracted cda2 |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 22.19 | typical | missed on the schematic |
 
@@ -83,23 +83,23 @@ The sign-off table of the tool says 'schematic' for every row, since section 1 a
 
 ### CPU time
 
-Each bench's time in the sign-off run of commit 6c2cb6d, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). The carrier's six runs are the three corners and the three mismatch samples at slow_cold.
+Each bench's time in the sign-off run of commit 7618b8c, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). The carrier's six runs are the three corners and the three mismatch samples at slow_cold. During this run the machine also carried up to four ngspice runs of other work, so its times are longer than the run's own load gives. In single-bench runs at typical, the eight-corner clock edges and the shorter test-mode record cut the test-mode run's CPU time by about 12% (record of design failures, section CI time).
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| bias_start | 3 | 0.5 | 0.2 |
-| carrier | 6 | 159.3 | 27.4 |
-| carrier_small | 1 | 27.3 | 27.3 |
-| ring | 3 | 51.6 | 17.6 |
-| switch_charge | 3 | 44.6 | 16.4 |
-| testmode | 3 | 49.5 | 16.9 |
-| thd | 1 | 29.9 | 29.9 |
-| uga_cin | 3 | 0.6 | 0.2 |
-| uga_dc | 800 | 38.6 | 0.1 |
-| uga_loop | 3 | 2.2 | 1.0 |
-| uga_settle | 1 | 4.5 | 4.5 |
+| bias_start | 3 | 0.4 | 0.2 |
+| carrier | 6 | 197.1 | 36.1 |
+| carrier_small | 1 | 31.0 | 31.0 |
+| ring | 3 | 70.4 | 23.6 |
+| switch_charge | 3 | 52.2 | 19.5 |
+| testmode | 3 | 61.4 | 20.6 |
+| thd | 1 | 34.8 | 34.8 |
+| uga_cin | 3 | 0.7 | 0.3 |
+| uga_dc | 800 | 49.2 | 0.2 |
+| uga_loop | 3 | 2.1 | 1.2 |
+| uga_settle | 1 | 6.6 | 6.6 |
 
-The whole CI run took 68 minutes and 405 CPU minutes, against an aim of 30 minutes and 200 CPU minutes. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
+The whole CI run took 80 minutes and 420 CPU minutes of user time, against an aim of 30 minutes and 200 CPU minutes. The sign-off run of commit 6c2cb6d, on a machine without other work, took 68 minutes and 405 CPU minutes. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
 
 ## Getting started
 
@@ -126,7 +126,7 @@ The top plates and the input node x2 keep off those long tracks, since their wir
 
 The 92 MIM units of the present caps2 stand in columns, each column on one top-plate net. Within each net's columns, equal units of each capacitor go out in point-symmetric pairs, ring by ring from the centre, and the left-over units of one capacitor (an odd whole unit and its trimmed unit) face each other across the centre. As `make layout` prints for the present capacitors, the area centroids lie 0.28 um (C4), 0.00 um (Cs2), 0.06 um (Co2) and 0.75 um (C5) from the array's centre. C6's single unit stands in the t2 column nearest the centre, 30.0 um from it. UGA2's two Miller capacitors stand in a row below the array.
 
-`signoff run signoff/core.toml` judges the drawn section in its own configuration of kind analog, which includes the locked `signoff/core.limits.toml`. It runs the kit's DRC deck, LVS against the netlists, the extraction, the core_settle bench on the extracted section, and a planted fault, a TopVia1 left out of the leftmost top-plate drop, which LVS must catch. `signoff/docub.toml` points cda2 at the same GDS, so the filter benches run its extracted netlist. Figures of the core's sign-off run of commit 6c2cb6d in a clean clone (`.ci/run`), on its extraction and the capacitors of commit a370326:
+`signoff run signoff/core.toml` judges the drawn section in its own configuration of kind analog, which includes the locked `signoff/core.limits.toml`. It runs the kit's DRC deck, LVS against the netlists, the extraction, the core_settle bench on the extracted section, and a planted fault, a TopVia1 left out of the leftmost top-plate drop, which LVS must catch. `signoff/docub.toml` points cda2 at the same GDS, so the filter benches run its extracted netlist. Figures of the core's sign-off run of commit 7618b8c in a clean clone (`.ci/run`), on its extraction and the capacitors of commit a370326:
 
 | Check | Result |
 |---|---|

@@ -68,7 +68,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Stops remain.** With the race fixed, trapezoidal integration still stopped the carrier at typical at 248.5 us and the switch_charge bench at typical at 97.0 us. A 6-second reproduction, the carrier at slow_cold with trapezoidal integration, stopped at 183.5 ns in the supply ramp at the same time point with gear, gmin, abstol, chgtol, reltol or itl4 changed, and ran on with pivrel = 0.1, rshunt or xmu changed. On whole runs no setting ran every bench. On the capacitors solved with the plate-side dummies, the carrier at typical stopped at 183.5 us with gear, 243.5 us with trapezoidal integration and 166.0 us with pivrel = 0.1 as well, while the ring at typical ran to its end only with pivrel = 0.1. Gear also stopped the ring, carrier and testmode runs at slow_cold. KLU stopped in the supply ramp.
 
-**Time steps that span a switching event.** The stops come after a run of growing steps. In the supply ramp at slow_cold the step grew to 47 ns, and the step that crossed a VDD of about 0.28 V, where the circuits wake, was the last one accepted: over twelve ramp times from 0.47 to 0.525 us, the stops fell at 0.278 to 0.282 V whatever the tolerances. On the clock edges the step doubled from 35 ps to 0.84 ns up the edge, and the next step, which would span the first gates' switching, failed. From such a state no smaller step converged, even with 50 Newton iterations (itl4 = 50 stopped the carrier at typical at the same 166.001 us). With ngspice's debug output the solution turns NaN in every retry after the last accepted point, so the node that the stop message names is not the cause. We have not found the device whose evaluation gives NaN. Turning off the PSP induced gate noise node in a copy of the kit's model left the stop at the same time point. The filter rig now puts a corner every 10 ns in the supply ramp and 16 corners in each clock edge, which holds the step at 0.25 ns through the edges. On the carrier at slow_cold run to 1 us over twelve ramp times, with rshunt = 1e12, the straight ramp stopped three runs and the ramp with corners none. Without rshunt the straight ramp stopped one. On the ring at slow_cold to 30 us over eight ramp times, the plain edges stopped two runs and the edges with corners none, for about 25% more CPU time. A 20 ns maximum step instead of the corners also stopped none, for 16% more. On the capacitors of commit d01a30b with the corners, the carrier, ring, testmode and THD runs at typical and fast_hot ran to their ends, and the three slow_cold runs still stopped at 128.5, 140.8 and 143.5 us, at PH2 edges. KLU stopped the ring and testmode at slow_cold at 63.5 and 128.5 us. On the capacitors solved again, plain trapezoidal integration stopped the testmode run at typical at 75.84 us, 42 ns after PH2 fell, where the chopper flips. With xmu = 0.4 every typical run ran to its end, the ring read 10.001 kHz and Q = 5.074 against 10.001 kHz and 5.083, and the carrier 0.9829 against 0.9822. The testmode run at fast_hot then stopped at 243.5 us, and the slow_cold carrier, ring and testmode runs at 128.5, 148.5 and 155.86 us. The carrier at slow_cold stopped at 128.5 us with trapezoidal integration with and without xmu, so that stop is tied to the circuit's state there, not to the integration.
+**Time steps that span a switching event.** The stops come after a run of growing steps. In the supply ramp at slow_cold the step grew to 47 ns, and the step that crossed a VDD of about 0.28 V, where the circuits wake, was the last one accepted: over twelve ramp times from 0.47 to 0.525 us, the stops fell at 0.278 to 0.282 V whatever the tolerances. On the clock edges the step doubled from 35 ps to 0.84 ns up the edge, and the next step, which would span the first gates' switching, failed. From such a state no smaller step converged, even with 50 Newton iterations (itl4 = 50 stopped the carrier at typical at the same 166.001 us). With ngspice's debug output the solution turns NaN in every retry after the last accepted point, so the node that the stop message names is not the cause. We have not found the device whose evaluation gives NaN. Turning off the PSP induced gate noise node in a copy of the kit's model left the stop at the same time point. The filter rig then put a corner every 10 ns in the supply ramp and 16 corners in each clock edge, which held the step at 0.25 ns through the edges (eight corners since, section CI time). On the carrier at slow_cold run to 1 us over twelve ramp times, with rshunt = 1e12, the straight ramp stopped three runs and the ramp with corners none. Without rshunt the straight ramp stopped one. On the ring at slow_cold to 30 us over eight ramp times, the plain edges stopped two runs and the edges with corners none, for about 25% more CPU time. A 20 ns maximum step instead of the corners also stopped none, for 16% more. On the capacitors of commit d01a30b with the corners, the carrier, ring, testmode and THD runs at typical and fast_hot ran to their ends, and the three slow_cold runs still stopped at 128.5, 140.8 and 143.5 us, at PH2 edges. KLU stopped the ring and testmode at slow_cold at 63.5 and 128.5 us. On the capacitors solved again, plain trapezoidal integration stopped the testmode run at typical at 75.84 us, 42 ns after PH2 fell, where the chopper flips. With xmu = 0.4 every typical run ran to its end, the ring read 10.001 kHz and Q = 5.074 against 10.001 kHz and 5.083, and the carrier 0.9829 against 0.9822. The testmode run at fast_hot then stopped at 243.5 us, and the slow_cold carrier, ring and testmode runs at 128.5, 148.5 and 155.86 us. The carrier at slow_cold stopped at 128.5 us with trapezoidal integration with and without xmu, so that stop is tied to the circuit's state there, not to the integration.
 
 **Test control in Icarus.** As kit cells on transistors the test control cost the filter runs about 1.8 times their CPU time. The filter benches now run its RTL in Icarus through ngspice's d_cosim, and each of its six outputs enters the analog core through a kit buffer (sg13g2_buf_1, with its extracted capacitance) at the corner's supply. A wrapper delays the reset into the RTL by 1 ns, since d_cosim sets its inputs before the always blocks wait and a reset held low from time 0 is never seen. xtrtol is set to 7, because an XSPICE device otherwise lowers trtol to 1 for the whole circuit. A check run of the filter to 85 us at typical, with TSEL stepped from 00 through 01 and 10 to 11, showed the sequence below. At typical the carrier then read 0.9825 and the ring 9.999 kHz and Q = 5.051, against 0.9829, 10.001 kHz and 5.074 with the kit cells.
 
@@ -112,7 +112,11 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Extracted section off its prediction.** On the capacitors of commit ec5d126 the ring on the extracted cda2 read 10.721 kHz and Q = 7.703 at typical, where the charge equations with the extraction's wiring gave 9.798 kHz and 5.510. The node_step bench at typical on the same capacitors read x2's island 177 fF larger on the extraction than on the schematic in PH1 and 181 fF larger in PH2, while the request's wiring of those islands comes to about 115 and 146 fF. The rest, about 62 and 35 fF, is device capacitance that the schematic does not hold. One piece of it is a 6.2 um2 n-diffusion with 78 um of edge that Magic gives one of x2's dummies. In the charge equations each added fF on x2 moves f0 by about +0.25% and Q by +0.7%, so 40 fF there gives 10.77 kHz and Q = 7.2. The wiring between two switched plates (c4_top to t2, cs2_top and x2, about 14 fF in all) acts as a small switched capacitor of its own rather than as wiring to ground. Taken out of the wiring and switched as its plates are, it moves the prediction at typical from 9.795 to 9.113 kHz and Q from 5.54 to 4.53, so the charge equations with both corrections still fall short of the ring. The solver takes that wiring as wiring to ground for now, and the remainders carry what is not explained. We fitted the two remainders again to the ring on the extraction with the request's switch-charge terms held (x1 -12.5 fF, x2 +44.6 fF, in every corner's table too) and solved the capacitors again, which moved each by less than 1%. On those capacitors (commit e462ed8) the ring reads 9.834 kHz and Q = 5.596 at typical against the predicted 9.793 kHz and 5.530, and 10.743 kHz and 4.494 at fast_hot against 10.840 kHz and 4.452. At slow_cold it reads 8.565 kHz and 7.064 against 9.155 kHz and 5.536. The extraction about doubles the step from typical to slow_cold, from the predicted -6.5% to -12.9% (-10.4% on the capacitors of ec5d126), for a cause not found yet. node_step on the extraction moves x2's part from typical to slow_cold by only +4 fF. Parting C6's bottom plate from UGA2's bias input and class-AB node in the spine (12 and 13 fF before) moved the slow_cold ring by less than 0.001 kHz, so that coupling is not the cause. The switch_charge bench stopped on the extraction with 'timestep too small' 1.6 ns after a PH1 edge, and its post did not read the capacitors' new lines, so it now takes the filter rig's clock edges and breakpoints, and the post reads the wiring across each capacitor's plates with the MIM.
 
-**Carrier gain held by o2's swing.** On the capacitors of commit a370326 the 0.6 Vpp carrier reads 0.9239 at typical while the charge equations give 1.049 for a small signal at 10 kHz. Raising the target gain by that ratio (1.0589 to 1.1358, commit 12351e4) grew the unit to 155.7 fF and left the carrier at 0.9226, with o2 reaching 0.980 V against 0.964 V before, and it moved the ring at typical to 9.716 kHz and Q = 5.406. The carrier's gain is held by UGA2's output swing, not by the capacitor ratios, so we went back to the capacitors of commit a370326. Section 2 needs a smaller swing at o2 for the carrier row, which is a change of its scaling and of UGA2's output stage that we have not made.
+**Carrier gain held by o2's swing.** On the capacitors of commit a370326 the 0.6 Vpp carrier reads 0.9239 at typical while the charge equations give 1.049 for a small signal at 10 kHz. Raising the target gain by that ratio (1.0589 to 1.1358, commit 12351e4) grew the unit to 155.7 fF and left the carrier at 0.9226, with o2 reaching 0.980 V against 0.964 V before, and it moved the ring at typical to 9.716 kHz and Q = 5.406. We took the carrier's gain to be held by UGA2's output swing rather than by the capacitor ratios, and went back to the capacitors of commit a370326. The next entry shows that the swing is not the cause.
+
+**Carrier compression not held by UGA2's swing.** UGA2's output swing does not hold the carrier gain, as the entry above says. A copy of the uga_dc deck at typical, 1.2 V and 27 C without mismatch (commit b5f9230, the UGA as in 6c2cb6d) reads a follower gain of 0.9998 to 1.0002 from 0.2 to 1.05 V, and in the carrier run at typical of the sign-off run of commit 6c2cb6d o2 holds its 0.947 V peak within 0.1 mV over the last 2 us of PH2. We stepped the charge equations one phase at a time on the capacitors of that run, with the remainders fitted again to its ring at typical, where every term held linear gives the solver's 1.051 at 10 kHz, and fitted the carrier as the carrier post does. The transistors read 0.879 for the 0.6 Vpp gain over the 0.1 Vpp gain. The UGA gain following its level gives 0.997, the switch charge of that run's switch_charge bench at each level 0.970, and both 0.968. The decaying mode fitted with the 0.6 Vpp carrier sits at 9.449 kHz and Q = 5.22, against 9.819 kHz and 5.81 at 0.1 Vpp, so poles that move with level detune the carrier. Capacitance that changes with level moves them this way, and the charge equations hold every capacitance fixed. Adding the UGA input capacitance of that run's uga_cin bench at typical (40 fF at VCM, 22 fF at 0.3 V) brings the ratio to 0.947, mostly through x2 below VCM. Adding as well the channels of the gates and dummies that are on at each island, from a copy of the tg_cap deck at typical swept in level (a half-size gate holds 9.5 fF at VCM and 5.1 fF below 0.35 V), brings it to 0.889 if their charge is counted as they close and to 0.921 if also as they open. Neither count gives the fitted mode, so the islands' capacitance against level needs measuring on the drawn circuit before the section is resized.
+
+**Slow_cold step carried by x1's island.** We ran copies of the ring deck of the sign-off run of commit 6c2cb6d (extracted cda2) to 80 us at typical and slow_cold with every plate of both sections saved, and applied the charge equations with each corner's own terms to the levels at each phase end. The plates sit at the nets the equations give to within 0.04 fC, and the UGA gains read 1.000038 and 1.000041 at slow_cold, so incomplete settling plays no part. Fed back into the equations as slopes, the island residuals move the slow_cold prediction from 9.155 kHz and Q = 5.54 to 8.78 kHz and 7.7, against the ring's 8.566 kHz and 7.07, and the typical one from 9.793 kHz and 5.53 to 9.85 kHz and 5.9, against 9.836 kHz and 5.60. What slow_cold adds lies on x1's island at both phase ends. It follows the change of x1 through the phase, +42 fF/V into PH1 and +31 fF/V into PH2 against -3 and -10 fF/V at typical, as if the island held about 40 fF less than the equations give, and these terms alone move the prediction to 8.82 kHz and Q = 6.96. x2's residual moves by only +16 to +20 fF/V. A slow_cold copy with charge kicks of 95 fC into x1 and x2 in six phases showed that x1's residual follows mainly its own change rather than x2's level, though with 0.3 fC of scatter, so its size is not pinned. Ammeters in the slow_cold copy put UGA1's input, x1's node-side dummies and the test gate within 3 fF of a node_step copy at slow_cold, whose static islands of x1 agree with the equations within 7 fF. The missing charge therefore lies in x1's node switches, whose channels form and empty every phase, or in the plates behind them, and we have not found the device. The same x1 residual appears with the schematic cda2 at slow_cold, so it does not come from the extraction. That copy's 250 us ring reads 5.413 kHz and Q = 3.958, because the capacitors are solved for the extraction's wiring. The solver needs x1's island as the switching filter sees it at slow_cold, read from a short ring copy like these rather than from a static step.
 
 ## CI time
 
@@ -124,6 +128,32 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Shorter ring record.** Cut from 250 us to 200 us, the ring at typical on commit f11f47a moved f0 by 0.0002 kHz and Q by 0.078, inside a tenth of their windows. At slow_cold, where Q is 10.9, the same cut moved Q by 0.33, and a cut to 230 us already by 0.16, so the ring keeps its 0.25 ms and its post now refuses fewer than 37 samples after the step.
 
-**Breakpoints of the filter rig.** Almost every time point of a running period falls at the four clock edges and the timed events after each phase end, about 1,300 a period at typical against some 70 elsewhere. On the 40 us copy of the ring deck at typical, dropping the breakpoint windows cut the Newton iterations by 14%, and keeping only the typical corner's windows, with edges of eight corners, by 17%. A deck cannot choose its corner's windows except by its supply, which would leave the other corners of that supply without theirs, so the rig keeps the windows of all three corners. Edges of eight corners cut the time points by 8% at typical and slow_cold and the CPU time by 5 to 6% at typical, and every carrier, ring and test-mode run with them ended at every corner. We kept sixteen, since the switch_charge, THD, 0.1 Vpp carrier and mismatch runs had not run with eight before the sign-off run. Edges of four corners saved 10% but let the step reach 0.37 ns on the edge, and we did not run them at the other corners.
+**Breakpoints of the filter rig.** Almost every time point of a running period falls at the four clock edges and the timed events after each phase end, about 1,300 a period at typical against some 70 elsewhere. On the 40 us copy of the ring deck at typical, dropping the breakpoint windows cut the Newton iterations by 14%, and keeping only the typical corner's windows, with edges of eight corners, by 17%. A deck cannot choose its corner's windows except by its supply, which would leave the other corners of that supply without theirs, so the rig keeps the windows of all three corners. Edges of eight corners cut the time points by 8% at typical and slow_cold and the CPU time by 5 to 6% at typical, and every carrier, ring and test-mode run with them ended at every corner. Edges of four corners saved 10% but let the step reach 0.37 ns on the edge, and we did not run them at the other corners. We kept sixteen for the sign-off run, since the switch_charge, THD, 0.1 Vpp carrier and mismatch runs had not run with eight.
+
+The clocks that the filter rig and the switch_charge bench share now have eight corners on each edge. On commit 3927a7f the runs below ran to their ends, with 7 to 8% fewer time points than in the sign-off run of commit 6c2cb6d, and no figure moved by more than a tenth of its window. Through each edge the time step stayed at 0.27 ns or less, against 0.14 ns with sixteen corners. The CPU time is that of the whole `signoff sim` command, on a machine shared with other runs. The logs of the sign-off run hold no CPU time. The mismatch samples of the carrier have not run with eight corners.
+
+| Bench | Corner | CPU s | Time points, 6c2cb6d | Time points | Figures, 6c2cb6d | Figures |
+|---|---|---|---|---|---|---|
+| switch_charge | typical | 965 | 47,916 | 44,480 | Q spread 16.937%, f0 spread 7.331% | 16.923%, 7.330% |
+| switch_charge | slow_cold | 766 | 46,412 | 42,807 | 13.364%, 6.107% | 13.366%, 6.108% |
+| switch_charge | fast_hot | 746 | 47,050 | 43,654 | 16.331%, 6.605% | 16.342%, 6.610% |
+| thd | typical | 1737 | 101,980 | 93,886 | -38.209 dBc, gain 0.88792 | -38.209 dBc, 0.88795 |
+| carrier_small | typical | 1699 | 98,525 | 90,596 | gain 1.0517 | 1.0526 |
+
+The test-mode runs with these edges are in the next entry. In the sign-off run of commit 7618b8c every filter run with eight corners ran to its end, the three mismatch samples of the carrier at slow_cold among them.
+
+**Shorter test-mode record.** The test-mode record ran 335 us. The in-filter gains need one carrier period of samples from the running filter, so the filter stretch now ends at 130 us instead of 140 us, and the regression starts where the filter leaves its parked state at 21 us instead of 25 us. UGA1's first level keeps its 25 us for the synchronizer, and its other levels last 12.5 us instead of 15 us, which leaves the test follower 2.5 us to settle into 10 pF and 1 Mohm before the 10 us average. The record now ends at 315 us. Every TSEL change sits a whole number of clock periods from where it was, so the synchronizer takes as long as before.
+
+UGA2's levels were shortened the same way at first (commit 2db3cd9, 300 us). UGA1's test gain then moved by at most 1.7e-5, but UGA2's by 2.6e-4, 3.4e-4 and 2.2e-4 at typical, slow_cold and fast_hot, more than a tenth of the 0.2% window. While UGA2 is under test, x1 is left floating and drifts from 0.30 to 0.43 V, and the error of each UGA2 level followed its time in the stretch more than its level. It fell from 0.16 mV at the first level to 0.06 to 0.08 mV at the last two in the 335 us record, and rose from 0.10 mV to 0.15 to 0.16 mV in the 300 us one. The staircase rises with time, so the fit takes part of that drift as gain. UGA2 therefore keeps its 15 us levels. With them UGA2's test gain still moved by 1.1e-4 to 1.8e-4 against the 335 us record, so it depends on the stretch before UGA2 as well. We have not found which node carries the drift.
+
+The same short levels showed that the post took a level's reference from its first sample, which can fall on the tester's 10 ns step. At fast_hot on commit 2db3cd9, a first sample 52 mV short of the level and a 1.5 mV kick 0.8 us later split a level in two, and the post refused the record. The reference now follows the pin for 0.1 us. The post counts a level only where its 10 us average starts at least 2 us after the level begins and 12 us after its TSEL change (two PH2 periods through the synchronizer), and it refuses a TSEL 11 stretch shorter than 22 us. On the records of commit 6c2cb6d it reads every gain within 2e-5 of the old post.
+
+| Corner | CPU s | Time points, 6c2cb6d | Time points | gain_error_pct, 6c2cb6d | gain_error_pct | UGA2 test gain, 6c2cb6d | UGA2 test gain |
+|---|---|---|---|---|---|---|---|
+| typical | 1094 | 71,010 | 58,558 | 0.00444, 0.02114 | 0.00510, 0.00945 | 0.99986 | 0.99999 |
+| slow_cold | 1122 | 70,607 | 58,136 | 0.00306, 0.02472 | 0.00458, 0.00644 | 0.99978 | 0.99996 |
+| fast_hot | 1082 | 71,193 | 58,571 | 0.06089, 0.01350 | 0.05900, 0.02010 | 1.00038 | 1.00050 |
+
+These runs are of commit 351e6d7, with the eight-corner edges, and each ran to its end. The in-filter gains moved by at most 4.7e-5, UGA1's test gain by at most 1.8e-5 and observe_error_mv by at most 0.0011 mV (1.786, 3.711 and 1.566 mV). The deck of the sign-off run at typical, with sixteen corners and the 335 us record, run again with ngspice beside them, took 1250 s of CPU for 71,010 time points and read the sign-off run's figures exactly, so at typical the two changes cut the CPU time by 12% and the time points by 18%.
 
 **uga_dc operating points.** Each sweep of the 800 uga_dc runs starts from an operating point from the all-zero start, which took about 2,720 Newton iterations at slow_cold and -40 C, against about 230 for the other 78 points of the sweep. The options gminfactor = 3 and noopiter cut the iterations at two of the four pairs of corner and temperature, but at slow_cold and -40 C one sweep fell back to the transient operating point and took 45% more. Sweeping down from the top cut the four runs without mismatch by 11% in all, from 42% fewer at slow_cold and -40 C to 25% more at slow_cold and 105 C, and over 20 fixed-seed samples at each of the four pairs it took 5% more iterations than the present sweeps (341,000 against 325,000), with the same gain and offset ranges, so the sweeps still rise from the bottom. One nested sweep with the chop state inside needed a new operating point at every flip.
