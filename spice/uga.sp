@@ -33,25 +33,27 @@ Xpvp ref_p ref_p vdd vdd sg13_lv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=5.6u pd=5
 
 * input chopper
 * small, since the channel of a closed gate loads inp without bootstrap; long for no mid-supply gap
+* PMOS at 0.4 um, since its channel is the larger part of inp's capacitance above VCM
 Xcn1 inn chop gate_a vss sg13_lv_nmos w=0.3u l=0.4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xcp1 inn chop_b gate_a vdd sg13_lv_pmos w=0.6u l=0.4u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xcp1 inn chop_b gate_a vdd sg13_lv_pmos w=0.4u l=0.4u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 Xcn2 inp chop gate_b vss sg13_lv_nmos w=0.3u l=0.4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xcp2 inp chop_b gate_b vdd sg13_lv_pmos w=0.6u l=0.4u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xcp2 inp chop_b gate_b vdd sg13_lv_pmos w=0.4u l=0.4u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 Xcn3 inp chop_b gate_a vss sg13_lv_nmos w=0.3u l=0.4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xcp3 inp chop gate_a vdd sg13_lv_pmos w=0.6u l=0.4u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xcp3 inp chop gate_a vdd sg13_lv_pmos w=0.4u l=0.4u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 Xcn4 inn chop_b gate_b vss sg13_lv_nmos w=0.3u l=0.4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xcp4 inn chop gate_b vdd sg13_lv_pmos w=0.6u l=0.4u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xcp4 inn chop gate_b vdd sg13_lv_pmos w=0.4u l=0.4u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * NMOS input pair
-* 6 um2 each for the off-pair capacitance, gm/ID 19 at 2.5 uA
-Xn1 fold_na gate_a tail_n vss sg13_lv_nmos w=3u l=2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-Xn2 fold_nb gate_b tail_n vss sg13_lv_nmos w=3u l=2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* 2.9 um2 each, so that the pair's gate capacitance, which leaves inp as the pair turns off,
+* stays within the input capacitance budget over the swing. The chopper carries the offset.
+Xn1 fold_na gate_a tail_n vss sg13_lv_nmos w=2.1u l=1.4u as=0.63p ad=0.63p ps=4.8u pd=4.8u
+Xn2 fold_nb gate_b tail_n vss sg13_lv_nmos w=2.1u l=1.4u as=0.63p ad=0.63p ps=4.8u pd=4.8u
 Xntail tail_n bias_n vss vss sg13_lv_nmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 
 * PMOS input pair
-* wells on the tail, 6 um2 each
-Xp1 fold_pa gate_a tail_p tail_p sg13_lv_pmos w=4u l=1.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-Xp2 fold_pb gate_b tail_p tail_p sg13_lv_pmos w=4u l=1.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* wells on the tail, 1.2 um2 each for the input capacitance budget
+Xp1 fold_pa gate_a tail_p tail_p sg13_lv_pmos w=1.8u l=0.65u as=0.54p ad=0.54p ps=4.2u pd=4.2u
+Xp2 fold_pb gate_b tail_p tail_p sg13_lv_pmos w=1.8u l=0.65u as=0.54p ad=0.54p ps=4.2u pd=4.2u
 Xptail tail_p ib vdd vdd sg13_lv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
 
 * current switches
@@ -65,8 +67,9 @@ Xpdb fold_pb ref_p tail_p tail_p sg13_lv_pmos w=4u l=1.5u as=1.2p ad=1.2p ps=8.6
 * summing stage sources, 5 uA each
 Xptopa fold_na ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 Xptopb fold_nb ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-Xnbota fold_pa mirror vss vss sg13_lv_nmos w=1.5u l=2u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-Xnbotb fold_pb mirror vss vss sg13_lv_nmos w=1.5u l=2u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+* long, since their mismatch adds to the smaller pairs' offset
+Xnbota fold_pa mirror vss vss sg13_lv_nmos w=2.2u l=4u as=0.66p ad=0.66p ps=5u pd=5u
+Xnbotb fold_pb mirror vss vss sg13_lv_nmos w=2.2u l=4u as=0.66p ad=0.66p ps=5u pd=5u
 
 * cascodes, weak inversion
 Xpcasa drain_pa casc_p fold_na vdd sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=20.6u pd=20.6u
