@@ -12,6 +12,8 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Input chopper loading inp.** The first chopper gates added about 40 fF that the follower does not bootstrap. They are now 0.3/0.4 and 0.6/0.4 um.
 
+**Input capacitance over the swing.** The uga_cin bench read a spread of 22.19 fF at typical against the 8 fF budget, and about 40 fF at VCM, in the sign-off run of the last capacitors. Most of it was the gate capacitance of the 6 um2 input devices, which leaves inp as each pair turns off, and the 0.6 um chopper PMOS devices. We cut the PMOS pair to 1.8/0.65 um, the NMOS pair to 2.1/1.4 um and the chopper PMOS devices to 0.4 um, and lengthened the summing stage's bottom sources to 2.2/4 um, since their mismatch now weighs more against the smaller pairs. In single-bench runs on the schematic the spread reads 4.50, 5.38 and 5.05 fF at typical, slow_cold and fast_hot, the worst settling 1.089 us at slow_cold and the worst phase margin 54.59 degrees at fast_hot. The node_step bench reads 19 to 28 fF less on each input node at the corners.
+
 **Gain above 1.000 under mismatch.** In nine seeds at slow_cold, the mean of the two chop states exceeded 1.000 at some level by 0.00007 to 0.0016. Chopping cancels the pair-to-pair step only to first order, and the two chop states take over at levels about one offset apart. This is open and stands on the pending list.
 
 **Operating point of the mismatch runs at -40 C.** In 14 of 40 mismatch samples of uga_dc at slow_cold, ngspice reached the operating point only through its transient fallback. The bias block and the UGA each converge alone in all 40 samples, a VDD sweep up and back shows no second state, and the start-up device sits at a VGS of about -0.35 V in the running state, so the circuit has one operating point. The trouble is numerical. Newton's first step from the all-zero start gives NaN, gmin stepping stalls near 1e-8 S and source stepping near 4% of the supplies. A nodeset on one node, rshunt, KLU or another pivot threshold only moved the failures to other samples. Where a sample ran both ways, the offset agreed within 0.5 uV and the judged gain within 2e-6, so the bench is unchanged. In the first fixed-seed sample at ss -40 C, which falls back at 1.08 V, the same netlist and seed reached the operating point directly at 1.2 V. Source stepping stalls near 4% of the supplies, where every device is far below threshold and at -40 C carries almost no current, so we take the cause to be a Jacobian that only gmin holds at that step. We have not shown this device by device.
