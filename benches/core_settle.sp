@@ -7,8 +7,9 @@ UGA2 settling in PH2 inside the drawn section
 .param vdd=1.2
 .param period=5u phase=2.3u edge=4n start=1u
 .param vcm={vdd/2}
-* a sampled o1 step of 0.5/0.97 V steps o2 by 0.5 V in PH2
-.param step={0.5/0.97}
+* A sampled o1 step of 0.5/0.8 V steps o2 by about 0.5 V in PH2 with the capacitors of commit 3e680ee.
+* The factor follows C4/C5, so it changes when the capacitors are solved again.
+.param step={0.5/0.8}
 
 * supply ramps up before the first clock edge
 vdd vdd 0 pwl(0 0 0.5u {vdd})

@@ -160,8 +160,8 @@ typical. The cases below carry on the numbering of the table above.
      - The UGA input capacitance is about 40 fF and changes with level, against a 10 fF budget. An 8 fF
        spread at x2 is 3.4% in Q.
      - f0 and Q spread with the swing and the corner.
-     - The solver takes the level average. Cutting the pair area or bootstrapping it is left to the UGA's
-       next revision.
+     - The solver takes the level average. Commit 9deb6dd cut the input pairs and the chopper PMOS devices,
+       and uga_cin then read a spread of 4.50 to 5.38 fF over the three corners in single-bench runs.
      - uga_cin at every corner with its spread row, printed beside the switch-charge terms.
    * - 18
      - The UGA's slope sits at the top of the gain window, so every one of the 800 mismatch samples has some

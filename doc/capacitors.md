@@ -120,32 +120,32 @@ Leakage into each island, as a current at VCM and its slope against the node's l
 
 | Corner | Input node | Phase | nA | nA/V | Source |
 |---|---|---|---|---|---|
-| typical | x1 | PH1 | +0.0066 | -0.676 | node_step bench, typical, the settled currents before its steps at VCM - 10 mV and VCM + 10 mV, since the leakage bench at typical ran past its 30 minutes |
-| typical | x2 | PH1 | +0.0042 | -0.384 | node_step bench, typical, the settled currents before its steps at VCM - 10 mV and VCM + 10 mV, since the leakage bench at typical ran past its 30 minutes |
-| typical | x1 | PH2 | +0.0044 | -0.778 | node_step bench, typical, the settled currents before its steps at VCM - 10 mV and VCM + 10 mV, since the leakage bench at typical ran past its 30 minutes |
-| typical | x2 | PH2 | +0.0078 | -0.238 | node_step bench, typical, the settled currents before its steps at VCM - 10 mV and VCM + 10 mV, since the leakage bench at typical ran past its 30 minutes |
+| typical | x1 | PH1 | +0.0066 | -0.676 | node_step bench, typical, the settled currents before its steps at VCM - 10 mV and VCM + 10 mV, since the leakage bench at typical ran past its 30 minutes, on the UGA before commit 9deb6dd |
+| typical | x2 | PH1 | +0.0042 | -0.384 | node_step bench, typical, the settled currents before its steps at VCM - 10 mV and VCM + 10 mV, since the leakage bench at typical ran past its 30 minutes, on the UGA before commit 9deb6dd |
+| typical | x1 | PH2 | +0.0044 | -0.778 | node_step bench, typical, the settled currents before its steps at VCM - 10 mV and VCM + 10 mV, since the leakage bench at typical ran past its 30 minutes, on the UGA before commit 9deb6dd |
+| typical | x2 | PH2 | +0.0078 | -0.238 | node_step bench, typical, the settled currents before its steps at VCM - 10 mV and VCM + 10 mV, since the leakage bench at typical ran past its 30 minutes, on the UGA before commit 9deb6dd |
 | slow_cold | x1 | PH1 | -0.0014 | -0.109 | leakage bench, slow_cold, 6 us at each level |
 | slow_cold | x1 | PH2 | -0.0020 | -0.147 | leakage bench, slow_cold, 6 us at each level |
 | slow_cold | x2 | PH1 | -0.0007 | -0.059 | leakage bench, slow_cold, 6 us at each level |
 | slow_cold | x2 | PH2 | +0.0006 | -0.034 | leakage bench, slow_cold, 6 us at each level |
-| fast_hot | x1 | PH1 | +1.6933 | -8.231 | leakage bench, fast_hot, 2 us at each level |
-| fast_hot | x1 | PH2 | +2.1702 | -10.814 | leakage bench, fast_hot, 2 us at each level |
-| fast_hot | x2 | PH1 | +0.9567 | -4.613 | leakage bench, fast_hot, 2 us at each level |
-| fast_hot | x2 | PH2 | +0.8329 | -3.174 | leakage bench, fast_hot, 2 us at each level |
+| fast_hot | x1 | PH1 | +1.6933 | -8.231 | leakage bench, fast_hot, 2 us at each level, on the UGA before commit 9deb6dd, since the run with the new input had not ended after 30 minutes |
+| fast_hot | x1 | PH2 | +2.1702 | -10.814 | leakage bench, fast_hot, 2 us at each level, on the UGA before commit 9deb6dd, since the run with the new input had not ended after 30 minutes |
+| fast_hot | x2 | PH1 | +0.9567 | -4.613 | leakage bench, fast_hot, 2 us at each level, on the UGA before commit 9deb6dd, since the run with the new input had not ended after 30 minutes |
+| fast_hot | x2 | PH2 | +0.8329 | -3.174 | leakage bench, fast_hot, 2 us at each level, on the UGA before commit 9deb6dd, since the run with the new input had not ended after 30 minutes |
 
 Prediction of the drawn capacitors, and the ring runs that check it:
 
 | Corner | f0 kHz | f0 error % | Q | Ring f0 kHz | Ring Q |
 |---|---|---|---|---|---|
-| typical | 9.8319 | -1.68 | 5.346 | 9.836 | 5.602 |
-| slow_cold | 9.3998 | -6.00 | 5.366 | 8.566 | 7.072 |
-| fast_hot | 10.5999 | +6.00 | 4.635 | 10.744 | 4.498 |
+| typical | 9.8319 | -1.68 | 5.346 | 9.782 | 5.526 |
+| slow_cold | 9.3998 | -6.00 | 5.366 | 8.998 | 6.111 |
+| fast_hot | 10.5999 | +6.00 | 4.635 | 10.504 | 5.016 |
 
 Ring runs:
 
-- typical: ring bench on the extracted cda2, sign-off run of commit 6c2cb6d
-- slow_cold: ring bench on the extracted cda2, sign-off run of commit 6c2cb6d
-- fast_hot: ring bench on the extracted cda2, sign-off run of commit 6c2cb6d
+- typical: ring bench on the extracted cda2, single-bench run on commit 3e680ee
+- slow_cold: ring bench on the extracted cda2, single-bench run on commit 3e680ee
+- fast_hot: ring bench on the extracted cda2, single-bench run on commit 3e680ee
 
 Best choice at each unit within 150 pF, with the error of the worst corner as a share of its window:
 

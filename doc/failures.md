@@ -120,6 +120,12 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Slow_cold step carried by x1's island.** We ran copies of the ring deck of the sign-off run of commit 6c2cb6d (extracted cda2) to 80 us at typical and slow_cold with every plate of both sections saved, and applied the charge equations with each corner's own terms to the levels at each phase end. The plates sit at the nets the equations give to within 0.04 fC, and the UGA gains read 1.000038 and 1.000041 at slow_cold, so incomplete settling plays no part. Fed back into the equations as slopes, the island residuals move the slow_cold prediction from 9.155 kHz and Q = 5.54 to 8.78 kHz and 7.7, against the ring's 8.566 kHz and 7.07, and the typical one from 9.793 kHz and 5.53 to 9.85 kHz and 5.9, against 9.836 kHz and 5.60. What slow_cold adds lies on x1's island at both phase ends. It follows the change of x1 through the phase, +42 fF/V into PH1 and +31 fF/V into PH2 against -3 and -10 fF/V at typical, as if the island held about 40 fF less than the equations give, and these terms alone move the prediction to 8.82 kHz and Q = 6.96. x2's residual moves by only +16 to +20 fF/V. A slow_cold copy with charge kicks of 95 fC into x1 and x2 in six phases showed that x1's residual follows mainly its own change rather than x2's level, though with 0.3 fC of scatter, so its size is not pinned. Ammeters in the slow_cold copy put UGA1's input, x1's node-side dummies and the test gate within 3 fF of a node_step copy at slow_cold, whose static islands of x1 agree with the equations within 7 fF. The missing charge therefore lies in x1's node switches, whose channels form and empty every phase, or in the plates behind them, and we have not found the device. The same x1 residual appears with the schematic cda2 at slow_cold, so it does not come from the extraction. That copy's 250 us ring reads 5.413 kHz and Q = 3.958, because the capacitors are solved for the extraction's wiring. The solver needs x1's island as the switching filter sees it at slow_cold, read from a short ring copy like these rather than from a static step.
 
+**Noise budget at the centred design.** With the new UGA input the solver found no unit within its scales of 1.0, 1.02 and 1.05 that met the 1.2 mV noise budget. The least unit meets the budget at the target's f0 and Q, but the design f0 and Q that centre the corners are higher in Q, and at them the least unit gave 1.32 mV at m = 1.5. The noise needs about 1.18 times the least unit, so the scales now run to 1.2. A larger unit always lowers the worst corner a little, so the solver takes the largest scale offered. With it, m = 1.80 and 59.3 pF of MIM against 31.7 pF before, UGA1 settles in 1.323 us at slow_cold against 1.089 us on the old capacitors (single-bench uga_settle run), and UGA2 in its drawn section in 0.662 us (core_settle).
+
+**Node benches at typical.** node_cap and node_step at typical reach their operating point only through ngspice's transient fallback, and with the new UGA input neither had ended after 100 minutes of CPU, where the same benches ended at slow_cold and fast_hot within minutes. The typical node parts and gap capacitances of the new input therefore take the old input's node_cap figures less the mean change that node_step reads between the two inputs at slow_cold and fast_hot (23.69 fF on x1 and 23.71 fF on x2). node_cap at the corners reads gap capacitances on x2 of 158 and 166 fF with the new input, far above the typical entry, and the count of a node's own switch-charge piece moves by about 1 fF/V for each fF of gap, so the corners' switch-charge terms take the typical terms plus each corner's change from typical on the old input until the typical gap is measured.
+
+**Core settling bench tied to the capacitor ratio.** The core_settle bench steps o1 by a fixed amount chosen so that o2 steps by 0.5 V, which follows C4/C5. On the capacitors of commit 3e680ee, with C4/C5 at 0.61 instead of 0.75, o2 stepped by only 0.33 to 0.40 V and the post found no step of 0.4 V. The o1 step is now 0.5/0.8 V. At 0.5/0.79 V the run stopped with 'timestep too small' on the PH2 edge at 8.5 us, so the factor is one that ran to its end rather than one derived.
+
 ## CI time
 
 **CPU budget.** The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
