@@ -6,8 +6,10 @@ UGA1 and UGA2 settling in PH2 inside their own sections
 .param vdd=1.2
 .param period=5u phase=2.3u edge=4n start=1u
 .param vcm={vdd/2}
-* sampled inputs that step each output by 0.5 V in PH2: o2 by 0.5/2.9 V for UGA1, o1 by 0.5/0.97 V for UGA2
-.param step1={0.5/2.9} step2={0.5/0.97}
+* Sampled inputs that step each output by about 0.5 V in PH2 with the capacitors of commit 3e680ee: o2 by
+* 0.5/3.4 V for UGA1, o1 by 0.5/0.8 V for UGA2. The factors follow the capacitor ratios, so they change when
+* the capacitors are solved again.
+.param step1={0.5/3.4} step2={0.5/0.8}
 
 * supply ramps up before the first clock edge
 vdd vdd 0 pwl(0 0 0.5u {vdd})

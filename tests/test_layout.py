@@ -37,9 +37,11 @@ def test_section_capacitors_lie_near_the_centre():
     devices = layout.flatten(subcircuits, layout.TOP)
     array = [d for d in devices if d["kind"] == "cmim" and d["name"].startswith("xcaps_")]
     units = [(d["name"].rsplit("_", 1)[0], d["w"], d) for d in array]
-    placed = layout.common_centroid(units, 11, 9)
+    # eleven columns, and as many rows as the present capacitors need
+    rows = -(-len(units) // 11)
+    placed = layout.common_centroid(units, 11, rows)
     assert len(placed) == len(units)
-    offsets = layout.centroid_offsets(placed, 11, 9, 12.6)
+    offsets = layout.centroid_offsets(placed, 11, rows, 12.6)
     # a tenth of the pitch
     assert max(offsets.values()) < 1.26, offsets
 

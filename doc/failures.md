@@ -124,7 +124,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Node benches at typical.** node_cap and node_step at typical reach their operating point only through ngspice's transient fallback, and with the new UGA input neither had ended after 100 minutes of CPU, where the same benches ended at slow_cold and fast_hot within minutes. The typical node parts and gap capacitances of the new input therefore take the old input's node_cap figures less the mean change that node_step reads between the two inputs at slow_cold and fast_hot (23.69 fF on x1 and 23.71 fF on x2). node_cap at the corners reads gap capacitances on x2 of 158 and 166 fF with the new input, far above the typical entry, and the count of a node's own switch-charge piece moves by about 1 fF/V for each fF of gap, so the corners' switch-charge terms take the typical terms plus each corner's change from typical on the old input until the typical gap is measured.
 
-**Core settling bench tied to the capacitor ratio.** The core_settle bench steps o1 by a fixed amount chosen so that o2 steps by 0.5 V, which follows C4/C5. On the capacitors of commit 3e680ee, with C4/C5 at 0.61 instead of 0.75, o2 stepped by only 0.33 to 0.40 V and the post found no step of 0.4 V. The o1 step is now 0.5/0.8 V. At 0.5/0.79 V the run stopped with 'timestep too small' on the PH2 edge at 8.5 us, so the factor is one that ran to its end rather than one derived.
+**Settling benches tied to the capacitor ratios.** The core_settle and uga_settle benches step the other section's output by a fixed amount chosen so that the output under test steps by 0.5 V, which follows the capacitor ratios. On the capacitors of commit 3e680ee, with C4/C5 at 0.61 instead of 0.75, o2 stepped by only 0.29 to 0.45 V. core_settle at slow_cold found no step of 0.4 V, and uga_settle found none at three of the five crossings. o1 now steps by 0.5/0.8 V and o2 by 0.5/3.4 V instead of 0.5/0.97 and 0.5/2.9 V. At 0.5/0.79 V core_settle stopped with 'timestep too small' on the PH2 edge at 8.5 us, so its factor is one that ran to its end rather than one derived. With the new steps uga_settle reads 1.289 us at slow_cold in a single-bench run, against 1.323 us with the old ones.
 
 ## CI time
 
