@@ -20,7 +20,7 @@ vdd vdd 0 pwl(0 0
 vss vss 0 0
 
 * non-overlapping phases, 0.2 us gaps, through 50 ohm host drivers
-* Each edge has 8 corners, 0.5 ns apart. In the switch_charge runs of commit 3927a7f they held
+* Each edge has 8 corners, 0.5 ns apart. In switch_charge runs on the clocks of commit 5725092 they held
 * the time step at 0.27 ns or less through each edge, at all three corners, where 16 corners held
 * it at 0.14 ns for 8% more time points.
 * Left free, the step doubled up the edge until one step spanned the first gates' switching, and

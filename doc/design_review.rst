@@ -161,7 +161,8 @@ typical. The cases below carry on the numbering of the table above.
        spread at x2 is 3.4% in Q.
      - f0 and Q spread with the swing and the corner.
      - The solver takes the level average. Commit 9deb6dd cut the input pairs and the chopper PMOS devices,
-       and uga_cin then read a spread of 4.50 to 5.38 fF over the three corners in single-bench runs.
+       and uga_cin then read a spread of 4.50 to 5.38 fF over the three corners in the sign-off run of commit
+       fa1dd00.
      - uga_cin at every corner with its spread row, printed beside the switch-charge terms.
    * - 18
      - The UGA's slope sits at the top of the gain window, so every one of the 800 mismatch samples has some

@@ -12,7 +12,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Input chopper loading inp.** The first chopper gates added about 40 fF that the follower does not bootstrap. They are now 0.3/0.4 and 0.6/0.4 um.
 
-**Input capacitance over the swing.** The uga_cin bench read a spread of 22.19 fF at typical against the 8 fF budget, and about 40 fF at VCM, in the sign-off run of the last capacitors. Most of it was the gate capacitance of the 6 um2 input devices, which leaves inp as each pair turns off, and the 0.6 um chopper PMOS devices. We cut the PMOS pair to 1.8/0.65 um, the NMOS pair to 2.1/1.4 um and the chopper PMOS devices to 0.4 um, and lengthened the summing stage's bottom sources to 2.2/4 um, since their mismatch now weighs more against the smaller pairs. In single-bench runs on the schematic the spread reads 4.50, 5.38 and 5.05 fF at typical, slow_cold and fast_hot, the worst settling 1.089 us at slow_cold and the worst phase margin 54.59 degrees at fast_hot. The node_step bench reads 19 to 28 fF less on each input node at the corners.
+**Input capacitance over the swing.** The uga_cin bench read a spread of 22.19 fF at typical against the 8 fF budget, and about 40 fF at VCM, in the sign-off run of the last capacitors. Most of it was the gate capacitance of the 6 um2 input devices, which leaves inp as each pair turns off, and the 0.6 um chopper PMOS devices. We cut the PMOS pair to 1.8/0.65 um, the NMOS pair to 2.1/1.4 um and the chopper PMOS devices to 0.4 um, and lengthened the summing stage's bottom sources to 2.2/4 um, since their mismatch now weighs more against the smaller pairs. In single-bench runs on the schematic the spread reads 4.50, 5.38 and 5.05 fF at typical, slow_cold and fast_hot, the worst settling 1.089 us at slow_cold and the worst phase margin 54.59 degrees at fast_hot. The node_step bench reads 19 to 28 fF less on each input node at the corners. In the sign-off run of commit fa1dd00 the untrimmed offset sigma reads 3.215 mV against 3.847 mV before, and the gain of the 800 mismatch samples 0.98824 to 1.0046 against 0.98475 to 1.006.
 
 **Gain above 1.000 under mismatch.** In nine seeds at slow_cold, the mean of the two chop states exceeded 1.000 at some level by 0.00007 to 0.0016. Chopping cancels the pair-to-pair step only to first order, and the two chop states take over at levels about one offset apart. This is open and stands on the pending list.
 
@@ -116,7 +116,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Carrier gain held by o2's swing.** On the capacitors of commit a370326 the 0.6 Vpp carrier reads 0.9239 at typical while the charge equations give 1.049 for a small signal at 10 kHz. Raising the target gain by that ratio (1.0589 to 1.1358, commit 12351e4) grew the unit to 155.7 fF and left the carrier at 0.9226, with o2 reaching 0.980 V against 0.964 V before, and it moved the ring at typical to 9.716 kHz and Q = 5.406. We took the carrier's gain to be held by UGA2's output swing rather than by the capacitor ratios, and went back to the capacitors of commit a370326. The next entry shows that the swing is not the cause.
 
-**Carrier compression not held by UGA2's swing.** UGA2's output swing does not hold the carrier gain, as the entry above says. A copy of the uga_dc deck at typical, 1.2 V and 27 C without mismatch (commit b5f9230, the UGA as in 6c2cb6d) reads a follower gain of 0.9998 to 1.0002 from 0.2 to 1.05 V, and in the carrier run at typical of the sign-off run of commit 6c2cb6d o2 holds its 0.947 V peak within 0.1 mV over the last 2 us of PH2. We stepped the charge equations one phase at a time on the capacitors of that run, with the remainders fitted again to its ring at typical, where every term held linear gives the solver's 1.051 at 10 kHz, and fitted the carrier as the carrier post does. The transistors read 0.879 for the 0.6 Vpp gain over the 0.1 Vpp gain. The UGA gain following its level gives 0.997, the switch charge of that run's switch_charge bench at each level 0.970, and both 0.968. The decaying mode fitted with the 0.6 Vpp carrier sits at 9.449 kHz and Q = 5.22, against 9.819 kHz and 5.81 at 0.1 Vpp, so poles that move with level detune the carrier. Capacitance that changes with level moves them this way, and the charge equations hold every capacitance fixed. Adding the UGA input capacitance of that run's uga_cin bench at typical (40 fF at VCM, 22 fF at 0.3 V) brings the ratio to 0.947, mostly through x2 below VCM. Adding as well the channels of the gates and dummies that are on at each island, from a copy of the tg_cap deck at typical swept in level (a half-size gate holds 9.5 fF at VCM and 5.1 fF below 0.35 V), brings it to 0.889 if their charge is counted as they close and to 0.921 if also as they open. Neither count gives the fitted mode, so the islands' capacitance against level needs measuring on the drawn circuit before the section is resized.
+**Carrier compression not held by UGA2's swing.** UGA2's output swing does not hold the carrier gain, as the entry above says. A copy of the uga_dc deck at typical, 1.2 V and 27 C without mismatch (commit b5f9230, the UGA as in 6c2cb6d) reads a follower gain of 0.9998 to 1.0002 from 0.2 to 1.05 V, and in the carrier run at typical of the sign-off run of commit 6c2cb6d o2 holds its 0.947 V peak within 0.1 mV over the last 2 us of PH2. We stepped the charge equations one phase at a time on the capacitors of that run, with the remainders fitted again to its ring at typical, where every term held linear gives the solver's 1.051 at 10 kHz, and fitted the carrier as the carrier post does. The transistors read 0.879 for the 0.6 Vpp gain over the 0.1 Vpp gain. The UGA gain following its level gives 0.997, the switch charge of that run's switch_charge bench at each level 0.970, and both 0.968. The decaying mode fitted with the 0.6 Vpp carrier sits at 9.449 kHz and Q = 5.22, against 9.819 kHz and 5.81 at 0.1 Vpp, so poles that move with level detune the carrier. Capacitance that changes with level moves them this way, and the charge equations hold every capacitance fixed. Adding the UGA input capacitance of that run's uga_cin bench at typical (40 fF at VCM, 22 fF at 0.3 V) brings the ratio to 0.947, mostly through x2 below VCM. Adding as well the channels of the gates and dummies that are on at each island, from a copy of the tg_cap deck at typical swept in level (a half-size gate holds 9.5 fF at VCM and 5.1 fF below 0.35 V), brings it to 0.889 if their charge is counted as they close and to 0.921 if also as they open. Neither count gives the fitted mode, so the islands' capacitance against level needs measuring on the drawn circuit before the section is resized. With the UGA's input cut (commit 9deb6dd) and the capacitors solved again, the sign-off run of commit fa1dd00 reads 1.0390 at 0.6 Vpp and 1.0535 at 0.1 Vpp, a compression of 1.4%, and the large-step ring moves f0 by only +0.2% (record of crossings), so the UGA's input capacitance carried most of the level dependence.
 
 **Slow_cold step carried by x1's island.** We ran copies of the ring deck of the sign-off run of commit 6c2cb6d (extracted cda2) to 80 us at typical and slow_cold with every plate of both sections saved, and applied the charge equations with each corner's own terms to the levels at each phase end. The plates sit at the nets the equations give to within 0.04 fC, and the UGA gains read 1.000038 and 1.000041 at slow_cold, so incomplete settling plays no part. Fed back into the equations as slopes, the island residuals move the slow_cold prediction from 9.155 kHz and Q = 5.54 to 8.78 kHz and 7.7, against the ring's 8.566 kHz and 7.07, and the typical one from 9.793 kHz and 5.53 to 9.85 kHz and 5.9, against 9.836 kHz and 5.60. What slow_cold adds lies on x1's island at both phase ends. It follows the change of x1 through the phase, +42 fF/V into PH1 and +31 fF/V into PH2 against -3 and -10 fF/V at typical, as if the island held about 40 fF less than the equations give, and these terms alone move the prediction to 8.82 kHz and Q = 6.96. x2's residual moves by only +16 to +20 fF/V. A slow_cold copy with charge kicks of 95 fC into x1 and x2 in six phases showed that x1's residual follows mainly its own change rather than x2's level, though with 0.3 fC of scatter, so its size is not pinned. Ammeters in the slow_cold copy put UGA1's input, x1's node-side dummies and the test gate within 3 fF of a node_step copy at slow_cold, whose static islands of x1 agree with the equations within 7 fF. The missing charge therefore lies in x1's node switches, whose channels form and empty every phase, or in the plates behind them, and we have not found the device. The same x1 residual appears with the schematic cda2 at slow_cold, so it does not come from the extraction. That copy's 250 us ring reads 5.413 kHz and Q = 3.958, because the capacitors are solved for the extraction's wiring. The solver needs x1's island as the switching filter sees it at slow_cold, read from a short ring copy like these rather than from a static step.
 
@@ -128,7 +128,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 ## CI time
 
-**CPU budget.** The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
+**CPU budget.** The sign-off run of commit fa1dd00 took 55 minutes and 322 CPU minutes, the carrier's six runs 137 of them, and the item stands in signoff/pending. The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
 
 **Matrix solver.** On a copy of the ring deck run to 40 us at typical on commit f11f47a, ngspice spent 98.5 s of its 117.5 s of analysis loading the devices, nearly all of it in the PSP model, and 14.1 s factoring and solving the matrix with Sparse 1.3, the solver the benches use. The same run with KLU had not reached its end after 5.4 minutes, so we kept Sparse 1.3.
 
@@ -138,7 +138,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Breakpoints of the filter rig.** Almost every time point of a running period falls at the four clock edges and the timed events after each phase end, about 1,300 a period at typical against some 70 elsewhere. On the 40 us copy of the ring deck at typical, dropping the breakpoint windows cut the Newton iterations by 14%, and keeping only the typical corner's windows, with edges of eight corners, by 17%. A deck cannot choose its corner's windows except by its supply, which would leave the other corners of that supply without theirs, so the rig keeps the windows of all three corners. Edges of eight corners cut the time points by 8% at typical and slow_cold and the CPU time by 5 to 6% at typical, and every carrier, ring and test-mode run with them ended at every corner. Edges of four corners saved 10% but let the step reach 0.37 ns on the edge, and we did not run them at the other corners. We kept sixteen for the sign-off run, since the switch_charge, THD, 0.1 Vpp carrier and mismatch runs had not run with eight.
 
-The clocks that the filter rig and the switch_charge bench share now have eight corners on each edge. On commit 3927a7f the runs below ran to their ends, with 7 to 8% fewer time points than in the sign-off run of commit 6c2cb6d, and no figure moved by more than a tenth of its window. Through each edge the time step stayed at 0.27 ns or less, against 0.14 ns with sixteen corners. The CPU time is that of the whole `signoff sim` command, on a machine shared with other runs. The logs of the sign-off run hold no CPU time. The mismatch samples of the carrier have not run with eight corners.
+The clocks that the filter rig and the switch_charge bench share now have eight corners on each edge. With the circuits and clocks of commit 5725092 the runs below ran to their ends, with 7 to 8% fewer time points than in the sign-off run of commit 6c2cb6d, and no figure moved by more than a tenth of its window. Through each edge the time step stayed at 0.27 ns or less, against 0.14 ns with sixteen corners. The CPU time is that of the whole `signoff sim` command, on a machine shared with other runs. The logs of the sign-off run hold no CPU time. The mismatch samples of the carrier have not run with eight corners.
 
 | Bench | Corner | CPU s | Time points, 6c2cb6d | Time points | Figures, 6c2cb6d | Figures |
 |---|---|---|---|---|---|---|
@@ -148,13 +148,13 @@ The clocks that the filter rig and the switch_charge bench share now have eight 
 | thd | typical | 1737 | 101,980 | 93,886 | -38.209 dBc, gain 0.88792 | -38.209 dBc, 0.88795 |
 | carrier_small | typical | 1699 | 98,525 | 90,596 | gain 1.0517 | 1.0526 |
 
-The test-mode runs with these edges are in the next entry. In the sign-off run of commit 7618b8c every filter run with eight corners ran to its end, the three mismatch samples of the carrier at slow_cold among them.
+The test-mode runs with these edges are in the next entry. In the sign-off run of commit fa1dd00 every filter run with eight corners ran to its end, the three mismatch samples of the carrier at slow_cold among them.
 
 **Shorter test-mode record.** The test-mode record ran 335 us. The in-filter gains need one carrier period of samples from the running filter, so the filter stretch now ends at 130 us instead of 140 us, and the regression starts where the filter leaves its parked state at 21 us instead of 25 us. UGA1's first level keeps its 25 us for the synchronizer, and its other levels last 12.5 us instead of 15 us, which leaves the test follower 2.5 us to settle into 10 pF and 1 Mohm before the 10 us average. The record now ends at 315 us. Every TSEL change sits a whole number of clock periods from where it was, so the synchronizer takes as long as before.
 
-UGA2's levels were shortened the same way at first (commit 2db3cd9, 300 us). UGA1's test gain then moved by at most 1.7e-5, but UGA2's by 2.6e-4, 3.4e-4 and 2.2e-4 at typical, slow_cold and fast_hot, more than a tenth of the 0.2% window. While UGA2 is under test, x1 is left floating and drifts from 0.30 to 0.43 V, and the error of each UGA2 level followed its time in the stretch more than its level. It fell from 0.16 mV at the first level to 0.06 to 0.08 mV at the last two in the 335 us record, and rose from 0.10 mV to 0.15 to 0.16 mV in the 300 us one. The staircase rises with time, so the fit takes part of that drift as gain. UGA2 therefore keeps its 15 us levels. With them UGA2's test gain still moved by 1.1e-4 to 1.8e-4 against the 335 us record, so it depends on the stretch before UGA2 as well. We have not found which node carries the drift.
+UGA2's levels were shortened the same way at first (a 300 us record that we did not keep). UGA1's test gain then moved by at most 1.7e-5, but UGA2's by 2.6e-4, 3.4e-4 and 2.2e-4 at typical, slow_cold and fast_hot, more than a tenth of the 0.2% window. While UGA2 is under test, x1 is left floating and drifts from 0.30 to 0.43 V, and the error of each UGA2 level followed its time in the stretch more than its level. It fell from 0.16 mV at the first level to 0.06 to 0.08 mV at the last two in the 335 us record, and rose from 0.10 mV to 0.15 to 0.16 mV in the 300 us one. The staircase rises with time, so the fit takes part of that drift as gain. UGA2 therefore keeps its 15 us levels. With them UGA2's test gain still moved by 1.1e-4 to 1.8e-4 against the 335 us record, so it depends on the stretch before UGA2 as well. We have not found which node carries the drift.
 
-The same short levels showed that the post took a level's reference from its first sample, which can fall on the tester's 10 ns step. At fast_hot on commit 2db3cd9, a first sample 52 mV short of the level and a 1.5 mV kick 0.8 us later split a level in two, and the post refused the record. The reference now follows the pin for 0.1 us. The post counts a level only where its 10 us average starts at least 2 us after the level begins and 12 us after its TSEL change (two PH2 periods through the synchronizer), and it refuses a TSEL 11 stretch shorter than 22 us. On the records of commit 6c2cb6d it reads every gain within 2e-5 of the old post.
+The same short levels showed that the post took a level's reference from its first sample, which can fall on the tester's 10 ns step. At fast_hot with that record, a first sample 52 mV short of the level and a 1.5 mV kick 0.8 us later split a level in two, and the post refused the record. The reference now follows the pin for 0.1 us. The post counts a level only where its 10 us average starts at least 2 us after the level begins and 12 us after its TSEL change (two PH2 periods through the synchronizer), and it refuses a TSEL 11 stretch shorter than 22 us. On the records of commit 6c2cb6d it reads every gain within 2e-5 of the old post.
 
 | Corner | CPU s | Time points, 6c2cb6d | Time points | gain_error_pct, 6c2cb6d | gain_error_pct | UGA2 test gain, 6c2cb6d | UGA2 test gain |
 |---|---|---|---|---|---|---|---|
@@ -162,6 +162,6 @@ The same short levels showed that the post took a level's reference from its fir
 | slow_cold | 1122 | 70,607 | 58,136 | 0.00306, 0.02472 | 0.00458, 0.00644 | 0.99978 | 0.99996 |
 | fast_hot | 1082 | 71,193 | 58,571 | 0.06089, 0.01350 | 0.05900, 0.02010 | 1.00038 | 1.00050 |
 
-These runs are of commit 351e6d7, with the eight-corner edges, and each ran to its end. The in-filter gains moved by at most 4.7e-5, UGA1's test gain by at most 1.8e-5 and observe_error_mv by at most 0.0011 mV (1.786, 3.711 and 1.566 mV). The deck of the sign-off run at typical, with sixteen corners and the 335 us record, run again with ngspice beside them, took 1250 s of CPU for 71,010 time points and read the sign-off run's figures exactly, so at typical the two changes cut the CPU time by 12% and the time points by 18%.
+These runs are of the test-mode deck and post of commit 5725092, with the eight-corner edges, and each ran to its end. The in-filter gains moved by at most 4.7e-5, UGA1's test gain by at most 1.8e-5 and observe_error_mv by at most 0.0011 mV (1.786, 3.711 and 1.566 mV). The deck of the sign-off run at typical, with sixteen corners and the 335 us record, run again with ngspice beside them, took 1250 s of CPU for 71,010 time points and read the sign-off run's figures exactly, so at typical the two changes cut the CPU time by 12% and the time points by 18%.
 
 **uga_dc operating points.** Each sweep of the 800 uga_dc runs starts from an operating point from the all-zero start, which took about 2,720 Newton iterations at slow_cold and -40 C, against about 230 for the other 78 points of the sweep. The options gminfactor = 3 and noopiter cut the iterations at two of the four pairs of corner and temperature, but at slow_cold and -40 C one sweep fell back to the transient operating point and took 45% more. Sweeping down from the top cut the four runs without mismatch by 11% in all, from 42% fewer at slow_cold and -40 C to 25% more at slow_cold and 105 C, and over 20 fixed-seed samples at each of the four pairs it took 5% more iterations than the present sweeps (341,000 against 325,000), with the same gain and offset ranges, so the sweeps still rise from the bottom. One nested sweep with the chop state inside needed a new operating point at every flip.
