@@ -61,6 +61,11 @@ end
 let offset_high = (dc1.v(out)[centre] - dc1.v(inp)[centre]) * 1000
 let offset_low = (dc2.v(out)[centre] - dc2.v(inp)[centre]) * 1000
 
+* One-state offsets at the ends of the range, where one input pair works alone
+let last = points - 1
+let offset_bottom = (dc1.v(out)[0] - dc1.v(inp)[0]) * 1000
+let offset_top = (dc1.v(out)[last] - dc1.v(inp)[last]) * 1000
+
 * slope between every pair of adjacent levels
 let k = 0
 let gain_high_min = 10
@@ -82,6 +87,8 @@ end
 
 let residual = (offset_high + offset_low) / 2
 echo offset_mv = $&offset_high
+echo offset_bottom_mv = $&offset_bottom
+echo offset_top_mv = $&offset_top
 echo residual_offset_mv = $&residual
 echo gain_high_min = $&gain_high_min
 echo gain_low_min = $&gain_low_min
