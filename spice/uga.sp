@@ -59,17 +59,21 @@ Xptail tail_p ib vdd vdd sg13_lv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
 * current switches
 * A pair that runs out of common-mode range hands its tail current to these, so the summing
 * stage currents, and with them its systematic offset, stay constant across the takeover.
-Xnda fold_na ref_n tail_n vss sg13_lv_nmos w=3u l=2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-Xndb fold_nb ref_n tail_n vss sg13_lv_nmos w=3u l=2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* Near 0.15 V they carry the whole NMOS tail, and any split between them is offset at the PMOS
+* pair's input. They work in weak inversion, so only area lowers it: 96 um2 each at the pair's W/L,
+* which keeps the takeover point.
+Xnda fold_na ref_n tail_n vss sg13_lv_nmos w=12u l=8u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+Xndb fold_nb ref_n tail_n vss sg13_lv_nmos w=12u l=8u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 Xpda fold_pa ref_p tail_p tail_p sg13_lv_pmos w=4u l=1.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 Xpdb fold_pb ref_p tail_p tail_p sg13_lv_pmos w=4u l=1.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * summing stage sources, 5 uA each
 Xptopa fold_na ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 Xptopb fold_nb ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-* long, since their mismatch adds to the smaller pairs' offset
-Xnbota fold_pa mirror vss vss sg13_lv_nmos w=2.2u l=4u as=0.66p ad=0.66p ps=5u pd=5u
-Xnbotb fold_pb mirror vss vss sg13_lv_nmos w=2.2u l=4u as=0.66p ad=0.66p ps=5u pd=5u
+* 35 um2 each, since their mismatch adds to the smaller pairs' offset where one pair works alone.
+* W/L stays at 0.55 for the 0.3 V saturation voltage that fits under the PMOS pair at ff 105 C.
+Xnbota fold_pa mirror vss vss sg13_lv_nmos w=4.4u l=8u as=1.32p ad=1.32p ps=9.4u pd=9.4u
+Xnbotb fold_pb mirror vss vss sg13_lv_nmos w=4.4u l=8u as=1.32p ad=1.32p ps=9.4u pd=9.4u
 
 * cascodes, weak inversion
 Xpcasa drain_pa casc_p fold_na vdd sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=20.6u pd=20.6u
@@ -109,7 +113,12 @@ Xpoutd out gate_p vdd vdd sg13_lv_pmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6
 Xnouta out gate_n vss vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * Miller compensation
-* 22 um for the PH2 settling into C3 at slow_cold, which the 3.9 stretch makes the longest
-Xccp gate_p out cap_cmim w=22u l=22u
-Xccn gate_n out cap_cmim w=22u l=22u
+* The larger bottom sources put the mirror pole near 10 MHz. Triode devices in series with the
+* capacitors give a zero that takes back the phase. They read 11 to 13 kohm at fast_hot, and the
+* PMOS one up to 55 kohm at slow_cold, where the margin is largest.
+Xzp gate_p vss zero_p vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xzn gate_n vdd zero_n vss sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* 20 um for the PH2 settling into C3 at slow_cold, which the 3.9 stretch makes the longest
+Xccp zero_p out cap_cmim w=20u l=20u
+Xccn zero_n out cap_cmim w=20u l=20u
 .ends uga
