@@ -45,18 +45,23 @@ cph2 ph2 0 1p
 
 * Breakpoints. ngspice 45 retries a failed step from its failed Newton iterate, so a step that
 * lands on a clock edge after a run of growing trapezoidal steps, or one that spans the opening of
-* a signal line or the chopper flip, can leave no smaller step that converges. A corner 10 ns
+* a node or signal line or the chopper flip, can leave no smaller step that converges. A corner 10 ns
 * before each phase starts gives a fresh start there. Corners every 0.5 ns hold the step near
-* 0.2 ns through a window around each signal line's opening (23.2, 29.3 and 39.1 ns after its
-* phase falls at fast_hot, typical and slow_cold in the edges bench) and around the chopper flip
-* (33.5, 43.7 and 58.4 ns after PH2 falls, and up to 2 ns earlier in the running filter).
+* 0.2 ns through a window around each node line's opening (11.7 to 12.3, 14.8 to 15.4 and 20.0 to
+* 20.9 ns after its phase falls at fast_hot, typical and slow_cold in the edges bench), each signal
+* line's opening (23.2, 29.3 and 39.1 ns) and the chopper flip (33.5, 43.7 and 58.4 ns after PH2
+* falls, and up to 2 ns earlier in the running filter).
 .param ph1_fall={phase+edge/2}
 .param ph2_fall={period/2+phase+edge/2}
-vbreak breakpoints 0 pwl(0 0 {ph1_fall+21.5n} 0 {ph1_fall+22n} 0 {ph1_fall+22.5n} 0
+vbreak breakpoints 0 pwl(0 0 {ph1_fall+11.5n} 0 {ph1_fall+12n} 0 {ph1_fall+12.5n} 0 {ph1_fall+14.5n} 0 {ph1_fall+15n} 0
++ {ph1_fall+15.5n} 0 {ph1_fall+19.5n} 0 {ph1_fall+20n} 0 {ph1_fall+20.5n} 0 {ph1_fall+21n} 0
++ {ph1_fall+21.5n} 0 {ph1_fall+22n} 0 {ph1_fall+22.5n} 0
 + {ph1_fall+23n} 0 {ph1_fall+23.5n} 0 {ph1_fall+24n} 0 {ph1_fall+28n} 0 {ph1_fall+28.5n} 0
 + {ph1_fall+29n} 0 {ph1_fall+29.5n} 0 {ph1_fall+30n} 0 {ph1_fall+30.5n} 0 {ph1_fall+37.5n} 0
 + {ph1_fall+38n} 0 {ph1_fall+38.5n} 0 {ph1_fall+39n} 0 {ph1_fall+39.5n} 0 {ph1_fall+40n} 0
-+ {period/2-10n} 0 {ph2_fall+21.5n} 0 {ph2_fall+22n} 0 {ph2_fall+22.5n} 0 {ph2_fall+23n} 0
++ {period/2-10n} 0 {ph2_fall+11.5n} 0 {ph2_fall+12n} 0 {ph2_fall+12.5n} 0 {ph2_fall+14.5n} 0 {ph2_fall+15n} 0
++ {ph2_fall+15.5n} 0 {ph2_fall+19.5n} 0 {ph2_fall+20n} 0 {ph2_fall+20.5n} 0 {ph2_fall+21n} 0
++ {ph2_fall+21.5n} 0 {ph2_fall+22n} 0 {ph2_fall+22.5n} 0 {ph2_fall+23n} 0
 + {ph2_fall+23.5n} 0 {ph2_fall+24n} 0 {ph2_fall+28n} 0 {ph2_fall+28.5n} 0 {ph2_fall+29n} 0
 + {ph2_fall+29.5n} 0 {ph2_fall+30n} 0 {ph2_fall+30.5n} 0 {ph2_fall+31n} 0 {ph2_fall+31.5n} 0
 + {ph2_fall+32n} 0 {ph2_fall+32.5n} 0 {ph2_fall+33n} 0 {ph2_fall+33.5n} 0 {ph2_fall+34n} 0
