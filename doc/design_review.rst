@@ -278,3 +278,9 @@ on the numbering of the tables above.
      - All six outputs of the test control pass through kit buffer cells on transistors.
      - The configuration test that every output reaches the core through a kit buffer, and testmode at every
        corner.
+   * - 31
+     - uga_dc judged the offset at mid-supply. At 0.15 V, where the PMOS pair works alone, one chop
+       state read 4.97 mV sigma.
+     - Blocks the offset row.
+     - Larger current switches and summing sources, and a compensation zero.
+     - uga_offset_bottom and uga_offset_top.

@@ -137,15 +137,15 @@ Prediction of the drawn capacitors, and the ring runs that check it:
 
 | Corner | f0 kHz | f0 error % | Q | Ring f0 kHz | Ring Q |
 |---|---|---|---|---|---|
-| typical | 9.8280 | -1.72 | 5.356 | 9.782 | 5.526 |
-| slow_cold | 9.4176 | -5.82 | 5.366 | 8.998 | 6.111 |
-| fast_hot | 10.5821 | +5.82 | 4.634 | 10.504 | 5.016 |
+| typical | 9.8280 | -1.72 | 5.356 | 9.842 | 5.376 |
+| slow_cold | 9.4176 | -5.82 | 5.366 | 9.120 | 5.878 |
+| fast_hot | 10.5821 | +5.82 | 4.634 | 10.528 | 4.917 |
 
 Ring runs:
 
-- typical: ring bench on the extracted cda2, single-bench run on commit 3e680ee
-- slow_cold: ring bench on the extracted cda2, single-bench run on commit 3e680ee
-- fast_hot: ring bench on the extracted cda2, single-bench run on commit 3e680ee
+- typical: ring bench on the extracted cda2, single-bench run on commit 9b7a5d4
+- slow_cold: ring bench on the extracted cda2, single-bench run on commit 9b7a5d4
+- fast_hot: ring bench on the extracted cda2, single-bench run on commit 9b7a5d4
 
 Best choice at each unit within 150 pF, with the error of the worst corner as a share of its window:
 

@@ -2,7 +2,7 @@
 
 Each block's shortest bench ran once at the crossings of the specification's ranges that the sign-off corners leave out. The corners are in `benches/records.toml`, and `make crossings` runs them outside CI, one sample and one core at a time. uga_dc is left out, since its locked row already runs slow and fast process both cold and hot at 1.08 V.
 
-The figures below come from one run of each bench at each corner with `make crossings`, on commit 3e680ee with the extracted cda2 and the schematic netlists of the other blocks, after the UGA's input was cut and the capacitors solved again. In that run uga_settle still stepped by the factors of the old capacitors and found no 0.4 V step at four crossings, so its column comes from `signoff sim benches/records.toml uga_settle --samples 0` at the five crossings on commit fa1dd00, which steps by the new factors. The other benches are the same in both commits.
+The figures below come from one run of each bench at each corner with `make crossings` on commit dfc6175, with the extracted cda2 and the schematic netlists of the other blocks, after the UGA's current switches and summing stage sources grew for the one-state offset and its compensation took a zero. uga_settle at slow_hot had not finished after 30 minutes there, since the sign-off run loaded the machine at the same time, so its figure comes from `signoff sim benches/records.toml uga_settle --samples 0 --corner slow_hot` on the capacitors of commit 9b7a5d4, which the UGA of commit dfc6175 also drives.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -16,15 +16,15 @@ The figures below come from one run of each bench at each corner with `make cros
 
 | Corner | UGA settling, us (at most 1.5) | Worst phase margin, deg (at least 50) | Bias start-up, us (at most 20) | Bias current, uA | UGA input spread, fF (at most 8) |
 |---|---|---|---|---|---|
-| slow_hot | 1.313 | 62.03 | 2.49 | 5.81 | 8.12 |
-| fast_cold | 0.496 | 55.66 | 0.66 | 4.38 | 4.14 |
-| fast_hot_low | 0.689 | 58.93 | 1.18 | 7.71 | 8.47 |
-| slow_passives_bcs | 0.937 | 63.84 | 1.22 | 4.32 | 6.76 |
-| fast_passives_wcs | 0.680 | 57.43 | 0.91 | 5.93 | 4.05 |
+| slow_hot | 1.295 | 62.03 | 2.49 | 5.81 | 8.56 |
+| fast_cold | 0.407 | 52.09 | 0.66 | 4.38 | 4.14 |
+| fast_hot_low | 0.646 | 58.92 | 1.18 | 7.71 | 9.03 |
+| slow_passives_bcs | 0.933 | 63.84 | 1.22 | 4.32 | 5.46 |
+| fast_passives_wcs | 0.514 | 59.19 | 0.91 | 5.93 | 4.49 |
 
-Settling, stability and start-up hold at every crossing. The UGA input capacitance spread holds at the sign-off corners and at three crossings, but misses its 8 fF at slow_hot and fast_hot_low, both at 1.08 V and 105 C, by 0.12 and 0.47 fF. It stands in signoff/pending as a project item.
+Settling, stability and start-up hold at every crossing. The UGA input capacitance spread holds at the sign-off corners and at three crossings, but misses its 8 fF at slow_hot and fast_hot_low, both at 1.08 V and 105 C, by 0.56 and 1.03 fF. The larger current switches of commit 1cc365a add about 0.5 fF of that at both corners (8.12 and 8.47 fF with the old switches). It stands in signoff/pending as a project item.
 
-In the edges bench the PH1 VCM line was off 0.69 to 1.75 ns after PH1 fell, and the node line started 11.4 to 19.4 ns after it, so the lines kept their order at every crossing. The bottom line pb stayed within 3.7 mV of VDD through each PH2 start.
+In the edges bench the PH1 VCM line was off 0.68 to 1.72 ns after PH1 fell, and the node line started 11.4 to 19.4 ns after it, so the lines kept their order at every crossing. The bottom line pb stayed within 2.8 mV of VDD through each PH2 start.
 
 ## Large-step ring
 

@@ -22,6 +22,11 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Gain window at 105 C and under mismatch.** uga_dc at 1.08 V in 20 fixed-seed samples read a chopped mean gain of 0.99727 to 1.00184 at ss -40 C, 0.9968 to 1.0018 at ff -40 C, 0.98475 to 1.0018 at ff 105 C and 0.99767 to 1.0005 at ss 105 C. Without mismatch the gain at ff 105 C climbs from 0.9889 at 0.15 V to 1.0016 near 0.65 V and falls to 0.9995 at 0.93 V, while at -40 C it stays within 0.9998 to 1.0001. An operating-point probe at ff 105 C found the summing stage's top sources 83 mV from VDD, in triode. Between VDD and the output PMOS gate there are only about 0.26 V for the top source and the cascode, so the first stage's gain collapses there, and the level dependence of the class-AB gate voltages reaches the input. The source resistance plays no part (the same error with 1 ohm). We tried three changes against the ff 105 C sweep without mismatch. Cascodes of 2 um instead of 1 um read 0.98824 to 1.00175. A lower cascode gate (its diode at 2/4, 1/4 and 1/8 um instead of 2/2 um) pushed the cascodes into triode and read up to 1.048, 1.175 and 1.208. Output PMOS devices and their replica of 1 um instead of 0.5 um read 0.98851 to 1.00143. None moved the row, so the UGA is unchanged and the uga_gain row stays pending. The next revision needs a summing stage that fits the 1.08 V, 105 C stack, such as a lower class-AB PMOS gate or a gain-boosted top source.
 
+**One-state offset at the ends of the range.** uga_dc read the untrimmed offset at mid-supply alone. At 0.15 V, where the PMOS pair works alone, the one-state offset sigma read 4.97 mV in 200 samples at ff, 1.08 V, -40 C, and 3.52 mV at VDD - 0.15 V. A DC run with a 1 mV source in series with each gate and a 1 nA source across each channel, weighted by the kit's mismatch parameters, predicted 5.03 mV at 0.15 V. It splits into the PMOS pair (2.91 mV), the NMOS current switches (2.94 mV), which carry the whole NMOS tail there and divide it between the folding nodes, the summing stage's bottom sources (2.80 mV) and its top sources (0.63 mV). The same run read 4.7 to 4.9 mV at the other three conditions. The pair stays as the input capacitance budget sets it. The current switches work in weak inversion, so we grew them at their W/L to 12/8 um, and the bottom sources to 4.4/8 um, at the W/L that the saturation voltage at ff 105 C allows. Four times the gate area on the mirror node cost 8 degrees of phase margin at fast_hot. Wider NMOS output devices with a wider replica took the margin back, but lowered gate_n to 0.26 V at ff, 1.08 V, 105 C, where the NMOS cascodes went into triode and the follower read 0.960 to 1.035 without mismatch. Splitting each bottom source into a mirror part and a fixed part cost 3.7 degrees. Triode devices in series with the Miller capacitors (PMOS 1/0.5 um on VSS, NMOS 0.5/1 um on VDD, 11 to 55 kohm over the corners) add a zero that took the margin back, but UGA1's settling grew to 1.515 us at slow_cold, so the Miller capacitors went from 22 to 20 um. In single-bench runs on commit 1cc365a the one-state offset sigma reads at most 3.32 mV at 0.15 V and 3.34 mV at VDD - 0.15 V in the 800 samples, UGA1's settling 1.247 us at slow_cold, the worst phase margin 55.92 degrees at fast_hot and the input capacitance spread at most 5.61 fF. The chopped gain near VCM fell by 0.00003 to 0.00006, which the sizing request took. uga_dc now prints the offset at both ends of its sweep. The larger current switches raise the input capacitance spread by about 0.5 fF at the 105 C crossings (record of crossings). Switches of 6/4 um would add 0.37 fF at fast_hot_low and none at slow_hot, for twice the switches' offset.
+
+**Compensation zero moved the poles.** In the sign-off run of commit dfc6175, on capacitors solved for the new gains, the ring read 9.663 kHz and Q = 5.388 at typical, 1.2% below its row's floor after 9.782 kHz and 5.526 before, and 0.9 and 1.3% lower at slow_cold and fast_hot. Single-bench rings at typical placed the cause. The old UGA on the new capacitors read 9.771 kHz and the new UGA on the old capacitors 9.674 kHz. The new UGA without the triode devices read 9.801 kHz, while the old bottom sources or the old current switches left it at 9.663 and 9.631 kHz. The charge equations do not see it. The switch_charge bench's terms with the new UGA move their f0 by -0.05%, the lower UGA gain by less than 0.1%, and the wiring of the redrawn cda2 by less than 0.2 fF on any net. So the zero acts on the islands through a charge that the bench terms do not hold, which we have not found. We fitted the remainders again to that ring with the same run's switch-charge terms (x1 from -25.1 to -40.0 fF, x2 from 57.9 to 49.1 fF), moved the corners' switch-charge terms by the same change at typical, held the target gain, since the carrier fit of that run reads an unsettled record, and solved the capacitors again.
+
+
 ## VCM buffer
 
 **Phase margin of 37 degrees** with the 38 pF switched load. We added 2 pF Miller capacitors and the full output stage, which gives 59 to 64 degrees.
@@ -81,7 +86,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 | test1, test2, observe | each high from the second PH2 end after its TSEL code was set (45.8, 60.8 and 75.8 us), with run low |
 | ch in phdrv | flipping 41 to 44 ns after each PH2 end while the filter ran, and 2.5 ns after it in test mode |
 
-**Step landing on the PH2 edge.** With the test control in Icarus the carrier at slow_cold ran to its end, but the ring at slow_cold still stopped at 148.5 us, on the first corner of a PH2 rising edge. Its steps had grown from 0.02 ns, where the PH1 signal line opened at 148.341 us, to 36 ns, and the step that landed on the edge was the last one accepted. PH2 has risen by only 68 mV at the edge's first corner and no gate switches there, so we take the state left by that long trapezoidal step to be the trouble rather than an event on the edge. The same run to 148.6 us with a breakpoint 10 ns or 40 ns before each phase start passed the edge, for 479 and 492 s of CPU against 464 s to the stop. The filter rig then placed a breakpoint 10 ns before each phase starts, and 3 ns before the chopper flips at each of the three corners (33.5, 43.7 and 58.4 ns after PH2 falls in the edges bench), where the earlier testmode runs at typical and slow_cold had stopped. With them the ring at slow_cold ran to its end (8.939 kHz and Q = 5.810), and so did the testmode runs at slow_cold and fast_hot, which had stopped at 155.86 and 243.5 us. The carrier at typical, which had run to its end without them, then stopped at 285.844 us, 41.8 ns after PH2 fell. In the running filter at typical the chopper flips 41.7 to 43.8 ns after PH2 falls, and after the breakpoint 2 ns earlier the step had grown from 0.35 to 0.76 ns when it reached the flip. With corners every 0.5 ns through a window around the flip at each corner (30 to 35, 39.5 to 45 and 52 to 59.5 ns after PH2 falls), as on the clock edges, the carrier at typical ran to its end (0.9810, 1233 s of CPU against 1175 s without any breakpoint). The THD run at slow_cold then stopped at 153.335 us, 33.3 ns after PH1 fell. Its step had grown from 0.04 ns, where the node line opened at 20 ns, to 2.9 ns, and the next step would have spanned the signal line's opening at 39 ns. The rig now also puts corners every 0.5 ns through a window around each signal line's opening at each corner (21.5 to 24, 28 to 30.5 and 37.5 to 40 ns after either phase falls). The node lines have not stopped a run so far. With these windows the THD and carrier runs at slow_cold ran to their ends (1235 and 1187 s of CPU). The other filter runs were last made with the earlier breakpoints and have not been repeated with the windows. The supply ramp keeps its corner every 10 ns.
+**Step landing on the PH2 edge.** With the test control in Icarus the carrier at slow_cold ran to its end, but the ring at slow_cold still stopped at 148.5 us, on the first corner of a PH2 rising edge. Its steps had grown from 0.02 ns, where the PH1 signal line opened at 148.341 us, to 36 ns, and the step that landed on the edge was the last one accepted. PH2 has risen by only 68 mV at the edge's first corner and no gate switches there, so we take the state left by that long trapezoidal step to be the trouble rather than an event on the edge. The same run to 148.6 us with a breakpoint 10 ns or 40 ns before each phase start passed the edge, for 479 and 492 s of CPU against 464 s to the stop. The filter rig then placed a breakpoint 10 ns before each phase starts, and 3 ns before the chopper flips at each of the three corners (33.5, 43.7 and 58.4 ns after PH2 falls in the edges bench), where the earlier testmode runs at typical and slow_cold had stopped. With them the ring at slow_cold ran to its end (8.939 kHz and Q = 5.810), and so did the testmode runs at slow_cold and fast_hot, which had stopped at 155.86 and 243.5 us. The carrier at typical, which had run to its end without them, then stopped at 285.844 us, 41.8 ns after PH2 fell. In the running filter at typical the chopper flips 41.7 to 43.8 ns after PH2 falls, and after the breakpoint 2 ns earlier the step had grown from 0.35 to 0.76 ns when it reached the flip. With corners every 0.5 ns through a window around the flip at each corner (30 to 35, 39.5 to 45 and 52 to 59.5 ns after PH2 falls), as on the clock edges, the carrier at typical ran to its end (0.9810, 1233 s of CPU against 1175 s without any breakpoint). The THD run at slow_cold then stopped at 153.335 us, 33.3 ns after PH1 fell. Its step had grown from 0.04 ns, where the node line opened at 20 ns, to 2.9 ns, and the next step would have spanned the signal line's opening at 39 ns. The rig now also puts corners every 0.5 ns through a window around each signal line's opening at each corner (21.5 to 24, 28 to 30.5 and 37.5 to 40 ns after either phase falls). The node lines stopped no run until the ring at slow_cold on the capacitors of commit 9b7a5d4, whose step failed 16 ns after PH2 fell, the step before the node line opens at about 20 ns. The rig now also puts corners every 0.5 ns around each node line's opening (11.5 to 12.5, 14.5 to 15.5 and 19.5 to 21 ns after either phase falls), and with them that ring ran to its end (9.120 kHz and Q = 5.878). With these windows the THD and carrier runs at slow_cold ran to their ends (1235 and 1187 s of CPU). The other filter runs were last made with the earlier breakpoints and have not been repeated with the windows. The supply ramp keeps its corner every 10 ns.
 
 **Carrier gain low after the re-solve.** Solved again with the switch charge and a remainder fitted to the ring, the filter read a carrier gain of 0.9347 at typical, where the charge equations gave 1.000 for the same capacitors. Two causes showed up. The bottom line's drop at every PH2 start had been in the ring that the remainder was fitted to. And the gain falls with the swing: on the same capacitors with the race fixed, the carrier read 0.998 at 0.1 Vpp with trapezoidal integration and 0.933 at 0.6 Vpp with gear, while the ring read 9.950 and 9.944 kHz and Q = 4.942 and 4.928 with the two methods. The level dependence of the switch charge, which the spread rows measure, compresses the gain at the row's swing. We then fitted the remainders to the ring's f0 and to the carrier gain at 0.6 Vpp, but the capacitors solved with them read 0.877 at typical, with the own pieces still counted at the phase capacitance. Counted at the gap capacitance, the charge equations give the ring's Q as well, and the remainders are now fitted to the ring's f0 and Q. On those capacitors the charge equations give 0.928 at the carrier for a small signal against the 0.877 read at 0.6 Vpp, a compression of 0.944, so the target gain is now 1/0.944 = 1.059. Solved with it, the capacitors read 10.001 kHz and Q = 5.083 in the ring and 0.982 at the carrier, against 9.9985 kHz, 5.080 and 1.000 from the charge equations, all with trapezoidal integration.
 
