@@ -113,8 +113,8 @@ Xpoutd out gate_p vdd vdd sg13_lv_pmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6
 Xnouta out gate_n vss vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * Miller compensation
-* The larger bottom sources put the mirror pole near 10 MHz. Triode devices in series with the
-* capacitors give a zero that takes back the phase. They read 11 to 13 kohm at fast_hot, and the
+* The larger bottom sources have four times the gate area and cost 8 degrees of margin at
+* fast_hot. Triode devices in series with the capacitors give a zero that takes back the phase. They read 11 to 13 kohm at fast_hot, and the
 * PMOS one up to 55 kohm at slow_cold, where the margin is largest.
 Xzp gate_p vss zero_p vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xzn gate_n vdd zero_n vss sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
