@@ -413,6 +413,18 @@ def bottom_offset(size):
     return snap(min(4.0, size / 2 + 0.3))
 
 
+def overlap(plate, across):
+    """How far a TopMetal1 join reaches into a plate, across its height (False) or its width (True).
+
+    A trimmed unit's TopMetal1 can be narrower than the join. A join then runs over the whole of it,
+    since the plate alone between two joins breaks the TopMetal1 width and space rules.
+    """
+    left, bottom, right, top = plate[6]
+    if min(right - left, top - bottom) < 2 * BRIDGE:
+        return right - left if across else top - bottom
+    return 0.5
+
+
 def join_columns(drawing, plates, a, b, filled, centers, middle):
     """TopMetal1 from a plate in column a to one in column b, in the same row where both have one.
 
@@ -425,15 +437,16 @@ def join_columns(drawing, plates, a, b, filled, centers, middle):
     left, right = plates[(a, ra)], plates[(b, rb)]
     if ra == rb:
         y = (max(left[6][1], right[6][1]) + min(left[6][3], right[6][3])) / 2
-        drawing.box(METAL[6], left[6][2] - 0.5, y - BRIDGE, right[6][0] + 0.5, y + BRIDGE)
+        drawing.box(METAL[6], left[6][2] - overlap(left, True), y - BRIDGE,
+                    right[6][0] + overlap(right, True), y + BRIDGE)
         return
     y = (left[6][1] + left[6][3]) / 2
     x = centers[b]
-    drawing.box(METAL[6], left[6][2] - 0.5, y - BRIDGE, x + BRIDGE, y + BRIDGE)
+    drawing.box(METAL[6], left[6][2] - overlap(left, True), y - BRIDGE, x + BRIDGE, y + BRIDGE)
     if rb < ra:
-        drawing.box(METAL[6], x - BRIDGE, right[6][3] - 0.5, x + BRIDGE, y + BRIDGE)
+        drawing.box(METAL[6], x - BRIDGE, right[6][3] - overlap(right, False), x + BRIDGE, y + BRIDGE)
     else:
-        drawing.box(METAL[6], x - BRIDGE, y - BRIDGE, x + BRIDGE, right[6][1] + 0.5)
+        drawing.box(METAL[6], x - BRIDGE, y - BRIDGE, x + BRIDGE, right[6][1] + overlap(right, False))
 
 
 def bottom_groups(placed, columns, rows):
@@ -605,13 +618,14 @@ def main():
             drawing.box(METAL[5], x - 0.2, low[3] + 0.5, x + 0.2, high[1] - 0.5)
 
     # Top plates joined on TopMetal1 down each column, and across neighbouring columns of one net
-    # in the rows nearest the middle. Every join reaches 0.5 um into the TopMetal1 of its plates.
+    # in the rows nearest the middle
     filled = {column: [r for r in range(count_rows) if (column, r) in plates] for column in range(columns)}
     for column in range(columns):
         stack = [plates[(column, r)] for r in filled[column]]
         x = centers[column]
         for low, high in zip(stack, stack[1:]):
-            drawing.box(METAL[6], x - BRIDGE, low[6][3] - 0.5, x + BRIDGE, high[6][1] + 0.5)
+            drawing.box(METAL[6], x - BRIDGE, low[6][3] - overlap(low, False), x + BRIDGE,
+                        high[6][1] + overlap(high, False))
     for net in TOP_PLATES:
         used = [c for c in range(columns) if column_nets[c] == net and filled[c]]
         for a, b in zip(used, used[1:]):

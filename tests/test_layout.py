@@ -107,6 +107,23 @@ def test_columns_hold_every_unit_of_an_unequal_set():
         assert any((column, r) in placed for r in range(rows)), column
 
 
+# TopMetal1 joins
+
+def test_join_runs_over_a_plate_narrower_than_itself():
+    wide = (0, 0, 10, 10, "t", "b", (0.5, 0.5, 9.5, 9.5))
+    trimmed = (0, 0, 2.02, 2.02, "t", "b", (0.38, 0.42, 1.64, 1.68))
+    assert layout.overlap(wide, False) == pytest.approx(0.5)
+    assert layout.overlap(wide, True) == pytest.approx(0.5)
+    assert layout.overlap(trimmed, False) == pytest.approx(1.26)
+    assert layout.overlap(trimmed, True) == pytest.approx(1.26)
+
+
+def test_join_over_a_tall_narrow_plate_spans_its_whole_length():
+    plate = (0, 0, 2, 6, "t", "b", (0.4, 0.4, 1.6, 5.6))
+    assert layout.overlap(plate, False) == pytest.approx(5.2)
+    assert layout.overlap(plate, True) == pytest.approx(1.2)
+
+
 def test_bottom_runs_share_one_net_and_cover_every_unit():
     units = units_of({"a": [10] * 6})
     for index, unit in enumerate(units):

@@ -131,6 +131,8 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Settling benches tied to the capacitor ratios.** The core_settle and uga_settle benches step the other section's output by a fixed amount chosen so that the output under test steps by 0.5 V, which follows the capacitor ratios. On the capacitors of commit 3e680ee, with C4/C5 at 0.61 instead of 0.75, o2 stepped by only 0.29 to 0.45 V. core_settle at slow_cold found no step of 0.4 V, and uga_settle found none at three of the five crossings. o1 now steps by 0.5/0.8 V and o2 by 0.5/3.4 V instead of 0.5/0.97 and 0.5/2.9 V. At 0.5/0.79 V core_settle stopped with 'timestep too small' on the PH2 edge at 8.5 us, so its factor is one that ran to its end rather than one derived. With the new steps uga_settle reads 1.289 us at slow_cold in a single-bench run, against 1.323 us with the old ones.
 
+**Trimmed unit narrower than its join.** On the capacitors of commit 9b7a5d4 the trimmed unit of one capacitor came out 2.02 um wide, and the kit's PCell gives it a TopMetal1 plate of 1.26 um. The joins down its column reached 0.5 um into it from either side, so the plate alone stood between them and the core's DRC failed TM1.a and TM1.b. A join now runs over the whole of a plate whose TopMetal1 is narrower than the join. The extraction's wiring entries stay the same to 0.01 fF.
+
 ## CI time
 
 **CPU budget.** The sign-off run of commit fa1dd00 took 55 minutes and 322 CPU minutes, the carrier's six runs 137 of them, and the item stands in signoff/pending. The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
