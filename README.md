@@ -54,52 +54,54 @@ Each line was fully off before the next one started to fall in single-bench runs
 
 ## Results
 
-The sign-off run of commit fa1dd00 in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the UGA's input cut for the input capacitance budget, the capacitors solved again from that UGA's runs and the two remainders fitted to the ring on the extraction at typical. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration ended SIGNOFF OPEN, since every row it missed stands in signoff/pending with these figures.
+The sign-off run of commit a181063 in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the UGA's current switches and summing stage sized for the one-state offset, the compensation zero in series with its Miller capacitors, the capacitors solved again for that UGA and the two remainders fitted to the ring on the extraction at typical. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration ended SIGNOFF OPEN, since every row it missed stands in signoff/pending with these figures.
 
-At typical the ring reads 9.782 kHz and Q = 5.526, inside their rows, and the charge equations predict 9.832 kHz and 5.346. The 0.6 Vpp carrier reads 1.0390, inside its row, and the 0.1 Vpp carrier 1.0535, so the filter now compresses by 1.4% at 0.6 Vpp, against 12% with the old UGA input. At fast_hot the ring reads 10.504 kHz and Q = 5.016, 0.9% below the prediction in f0, and at slow_cold 8.998 kHz and Q = 6.111, 4.3% below it. Every filter run ended at every corner.
+At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vpp carrier reads 1.0125, inside its row, and the 0.1 Vpp carrier 1.0306. Both carrier figures come from a fit of 310 us of samples that also fits the start-up ring, and they are not yet settled gains. At fast_hot the ring reads 10.528 kHz and Q = 4.917, and at slow_cold 9.120 kHz and Q = 5.878. Every filter run ended at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 1.0390 | typical | met, extracted cda2 |
-| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.7381 | fast_hot (0.7771 at slow_cold) | missed, extracted cda2 |
-| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 8.998 (9.782 at typical, 10.504 at fast_hot) | slow_cold | missed, extracted cda2 |
-| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 6.111 (5.526 at typical, 5.016 at fast_hot) | slow_cold | missed, extracted cda2 |
-| UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98824 and 1.0046 | 800 mismatch samples | missed on the schematic |
-| UGA offset sigma, untrimmed | at most 4 mV | 3.215 | slow_cold, 105 C, 200 samples | met on the schematic |
-| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.289 | slow_cold | met on the schematic |
-| loop phase margin of every feedback amplifier | at least 50 deg | 54.59 | fast_hot, UGA1 in PH1 | met on the schematic |
+| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 1.0125 | typical | met, extracted cda2 |
+| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.7171 | fast_hot (0.7972 at slow_cold) | missed, extracted cda2 |
+| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 9.120 (9.842 at typical, 10.528 at fast_hot) | slow_cold | missed, extracted cda2 |
+| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 5.878 (5.376 at typical, 4.917 at fast_hot) | slow_cold | missed, extracted cda2 |
+| UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98753 and 1.00304 | 800 mismatch samples | missed on the schematic |
+| UGA offset sigma, untrimmed, at mid-supply | at most 4 mV | 2.766 | slow_cold, -40 C, 200 samples | met on the schematic |
+| UGA one-state offset sigma at 0.15 V | at most 4 mV | 3.325 | fast_hot, -40 C, 200 samples | met on the schematic |
+| UGA one-state offset sigma at VDD - 0.15 V | at most 4 mV | 3.341 | slow_cold, 105 C, 200 samples | met on the schematic |
+| UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.247 | slow_cold | met on the schematic |
+| loop phase margin of every feedback amplifier | at least 50 deg | 55.92 | fast_hot | met on the schematic |
 | start-up time of the bias, fast and slow ramps | at most 20 us | 1.318 | slow_cold | met on the schematic |
-| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0262 | fast_hot | met, extracted cda2 |
-| supply power of the running filter | at most 300 uW | 248.1 | typical | met, extracted cda2 |
-| o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.2340 and 0.8043 | slow_cold, 3 samples | met, extracted cda2 |
-| carrier gain under mismatch | 0.89 to 1.12 V/V | 0.7488 | slow_cold, 3 samples | missed, extracted cda2 |
-| THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -43.76 | typical | missed, extracted cda2 |
-| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0535 | typical | missed by 0.0035, extracted cda2 |
-| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 12.57 | typical | missed, extracted cda2 |
-| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 5.80 | typical | missed, extracted cda2 |
-| UGA input capacitance spread over the swing (project row) | at most 8 fF | 5.38 | slow_cold | met on the schematic |
+| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0418 | fast_hot | met, extracted cda2 |
+| supply power of the running filter | at most 300 uW | 248.2 | typical | met, extracted cda2 |
+| o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.2464 and 0.8132 | slow_cold, 3 samples | met, extracted cda2 |
+| carrier gain under mismatch | 0.89 to 1.12 V/V | 0.7551 | slow_cold, 3 samples | missed, extracted cda2 |
+| THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -44.86 | typical | missed, extracted cda2 |
+| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0306 | typical | met, extracted cda2 |
+| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 11.44 | typical | missed, extracted cda2 |
+| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 5.17 | typical | missed, extracted cda2 |
+| UGA input capacitance spread over the swing (project row) | at most 8 fF | 5.61 | typical | met on the schematic |
 
 The sign-off table of the tool says 'schematic' for every row, since section 1 and the other blocks have no layout. The rows marked extracted above ran with cda2's extraction. The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured.
 
 ### CPU time
 
-Each bench's time in the sign-off run of commit fa1dd00, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). The carrier's six runs are the three corners and the three mismatch samples at slow_cold. During the run the machine also carried one ring run of other work.
+Each bench's time in the sign-off run of commit a181063, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). The carrier's six runs are the three corners and the three mismatch samples at slow_cold.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
 | bias_start | 3 | 0.4 | 0.1 |
-| carrier | 6 | 137.2 | 24.2 |
-| carrier_small | 1 | 21.9 | 21.9 |
-| ring | 3 | 47.9 | 16.3 |
-| switch_charge | 3 | 43.9 | 18.8 |
-| testmode | 3 | 39.0 | 13.0 |
-| thd | 1 | 23.9 | 23.9 |
-| uga_cin | 3 | 0.4 | 0.2 |
-| uga_dc | 800 | 30.1 | 0.1 |
-| uga_loop | 3 | 1.7 | 0.9 |
-| uga_settle | 1 | 6.1 | 6.1 |
+| carrier | 6 | 135.4 | 24.2 |
+| carrier_small | 1 | 20.8 | 20.8 |
+| ring | 3 | 47.7 | 16.2 |
+| switch_charge | 3 | 42.2 | 17.7 |
+| testmode | 3 | 37.1 | 12.4 |
+| thd | 1 | 22.0 | 22.0 |
+| uga_cin | 3 | 0.5 | 0.2 |
+| uga_dc | 800 | 42.5 | 0.1 |
+| uga_loop | 3 | 1.7 | 0.8 |
+| uga_settle | 1 | 5.7 | 5.7 |
 
-The whole CI run took 55 minutes and 322 CPU minutes of user time, against an aim of 30 minutes and 200 CPU minutes, so it stands in signoff/pending. The sign-off run of commit 6c2cb6d, on the old UGA input and capacitors, took 68 minutes and 405 CPU minutes. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
+The whole CI run took 57 minutes, and the filter benches' run folders add up to 356 CPU minutes, against an aim of 30 minutes and 200 CPU minutes, so it stands in signoff/pending. The sign-off run of commit 6c2cb6d, on the old UGA input and capacitors, took 68 minutes and 405 CPU minutes of user time. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
 
 ## Getting started
 
@@ -124,33 +126,33 @@ The second section, cda2, is drawn by `scripts/cda2_layout.py` from its netlists
 
 The top plates and the input node x2 keep off those long tracks, since their wiring capacitance does not follow the MIM between corners. Each top-plate net takes whole columns of the array: cs2_top the middle one, c4_top one on either side of it, and t2 (the tops of Co2, C5 and C6) three at each edge. Its plates are joined on TopMetal1 straight across the gaps, down each column and between neighbouring columns of one net, and columns of different nets stand 2.2 um further apart. The switches of the top plates and every device on x2, UGA2's input chopper among them, stand in a PMOS and an NMOS row of their own, centred right above the array. Below these two rows x2 and the top plates have the first tracks, short ones that span their pins alone, with a free track or a supply between them. Each run of a net's columns drops from there on Metal4 to a TopVia1 and a short TopMetal1 stub into its column nearest the centre. Bottom plates that follow one another down a column on one net are joined on Metal5, so only the lowest of each run has a tab to a track, Cs2's bottom plate, which floats once pb has opened, lies between UGA2's bias input and vss in the spine, and vcm parts C6's bottom plate from UGA2's inner nets there.
 
-The 111 MIM units of the present caps2 stand in columns, each column on one top-plate net. Within each net's columns, equal units of each capacitor go out in point-symmetric pairs, ring by ring from the centre, and the left-over units of one capacitor (an odd whole unit and its trimmed unit) face each other across the centre. As `make layout` prints for the present capacitors, the area centroids lie 0.71 um (C4), 0.48 um (Cs2), 0.27 um (Co2) and 0.46 um (C5) from the array's centre. C6's single unit stands in the t2 column nearest the centre, 32.5 um from it. UGA2's two Miller capacitors stand in a row below the array.
+The 112 MIM units of the present caps2 stand in columns, each column on one top-plate net. Within each net's columns, equal units of each capacitor go out in point-symmetric pairs, ring by ring from the centre, and the left-over units of one capacitor (an odd whole unit and its trimmed unit) face each other across the centre. As `make layout` prints for the present capacitors, the area centroids lie 0.67 um (C4), 0.40 um (Cs2), 0.03 um (Co2) and 0.38 um (C5) from the array's centre. C6's single unit stands in the t2 column nearest the centre, 32.6 um from it. UGA2's two Miller capacitors stand in a row below the array.
 
-`signoff run signoff/core.toml` judges the drawn section in its own configuration of kind analog, which includes the locked `signoff/core.limits.toml`. It runs the kit's DRC deck, LVS against the netlists, the extraction, the core_settle bench on the extracted section, and a planted fault, a TopVia1 left out of the leftmost top-plate drop, which LVS must catch. `signoff/docub.toml` points cda2 at the same GDS, so the filter benches run its extracted netlist. Figures of the core's sign-off run of commit fa1dd00 in a clean clone (`.ci/run`), on its extraction and the capacitors of commit 3e680ee:
+`signoff run signoff/core.toml` judges the drawn section in its own configuration of kind analog, which includes the locked `signoff/core.limits.toml`. It runs the kit's DRC deck, LVS against the netlists, the extraction, the core_settle bench on the extracted section, and a planted fault, a TopVia1 left out of the leftmost top-plate drop, which LVS must catch. `signoff/docub.toml` points cda2 at the same GDS, so the filter benches run its extracted netlist. Figures of the core's sign-off run of commit a181063 in a clean clone (`.ci/run`), on its extraction and the capacitors of commit 9b7a5d4:
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | netlists match uniquely |
-| Area | 72,500 um2 |
-| Wiring capacitance | 3,332 fF in all |
-| UGA2 settling to 0.1% in PH2, slow_cold, extracted | 0.662 us (at most 1.5 us) |
+| Area | 71,164 um2 |
+| Wiring capacitance | 3,287 fF in all |
+| UGA2 settling to 0.1% in PH2, slow_cold, extracted | 0.683 us (at most 1.5 us) |
 | Planted fault (missing TopVia1 on one top-plate drop) | caught by LVS |
 
-The extracted wiring capacitance of the nets that set f0 and Q, now from the extraction in the core's sign-off run of commit fa1dd00, with that of the first cut, which joined every plate through the channel tracks and the spine:
+The extracted wiring capacitance of the nets that set f0 and Q, now from the extraction in the core's sign-off run of commit a181063, with that of the first cut, which joined every plate through the channel tracks and the spine:
 
 | Net | First cut (fF) | Now (fF) |
 |---|---|---|
 | x2 | 53.0 | 21.8 |
-| t2 | 490.3 | 172.0 |
-| c4_top | 385.8 | 73.2 |
-| cs2_top | 271.4 | 44.6 |
-| c4_bottom | 360.7 | 246.9 |
-| cs2_bottom | 203.5 | 139.6 |
-| c5_bottom | 373.9 | 444.4 |
+| t2 | 490.3 | 172.2 |
+| c4_top | 385.8 | 72.9 |
+| cs2_top | 271.4 | 44.5 |
+| c4_bottom | 360.7 | 244.1 |
+| cs2_bottom | 203.5 | 137.9 |
+| c5_bottom | 373.9 | 407.7 |
 | c6_bottom | 114.6 | 152.0 |
-| o2 | 156.8 | 176.8 |
-| vcm | 463.6 | 244.7 |
+| o2 | 156.8 | 169.8 |
+| vcm | 463.6 | 237.5 |
 
 Most of what is left on the top plates belongs to the MIM units themselves. The array extracted alone, plates and TopMetal1 bridges with no other wiring, puts about 120 fF on t2, 46 fF on c4_top and 22 fF on cs2_top, which is the fringe of each unit's TopMetal1 plate onto its own Metal5 bottom plate and the substrate, about 1.8 fF a unit. Those figures are for the capacitors of commit c1fedd9. The capacitors are solved from the extraction of the present layout, which the request's wiring entries give.
 

@@ -22,9 +22,9 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Gain window at 105 C and under mismatch.** uga_dc at 1.08 V in 20 fixed-seed samples read a chopped mean gain of 0.99727 to 1.00184 at ss -40 C, 0.9968 to 1.0018 at ff -40 C, 0.98475 to 1.0018 at ff 105 C and 0.99767 to 1.0005 at ss 105 C. Without mismatch the gain at ff 105 C climbs from 0.9889 at 0.15 V to 1.0016 near 0.65 V and falls to 0.9995 at 0.93 V, while at -40 C it stays within 0.9998 to 1.0001. An operating-point probe at ff 105 C found the summing stage's top sources 83 mV from VDD, in triode. Between VDD and the output PMOS gate there are only about 0.26 V for the top source and the cascode, so the first stage's gain collapses there, and the level dependence of the class-AB gate voltages reaches the input. The source resistance plays no part (the same error with 1 ohm). We tried three changes against the ff 105 C sweep without mismatch. Cascodes of 2 um instead of 1 um read 0.98824 to 1.00175. A lower cascode gate (its diode at 2/4, 1/4 and 1/8 um instead of 2/2 um) pushed the cascodes into triode and read up to 1.048, 1.175 and 1.208. Output PMOS devices and their replica of 1 um instead of 0.5 um read 0.98851 to 1.00143. None moved the row, so the UGA is unchanged and the uga_gain row stays pending. The next revision needs a summing stage that fits the 1.08 V, 105 C stack, such as a lower class-AB PMOS gate or a gain-boosted top source.
 
-**One-state offset at the ends of the range.** uga_dc read the untrimmed offset at mid-supply alone. At 0.15 V, where the PMOS pair works alone, the one-state offset sigma read 4.97 mV in 200 samples at ff, 1.08 V, -40 C, and 3.52 mV at VDD - 0.15 V. A DC run with a 1 mV source in series with each gate and a 1 nA source across each channel, weighted by the kit's mismatch parameters, predicted 5.03 mV at 0.15 V. It splits into the PMOS pair (2.91 mV), the NMOS current switches (2.94 mV), which carry the whole NMOS tail there and divide it between the folding nodes, the summing stage's bottom sources (2.80 mV) and its top sources (0.63 mV). The same run read 4.7 to 4.9 mV at the other three conditions. The pair stays as the input capacitance budget sets it. The current switches work in weak inversion, so we grew them at their W/L to 12/8 um, and the bottom sources to 4.4/8 um, at the W/L that the saturation voltage at ff 105 C allows. Four times the gate area on the mirror node cost 8 degrees of phase margin at fast_hot. Wider NMOS output devices with a wider replica took the margin back, but lowered gate_n to 0.26 V at ff, 1.08 V, 105 C, where the NMOS cascodes went into triode and the follower read 0.960 to 1.035 without mismatch. Splitting each bottom source into a mirror part and a fixed part cost 3.7 degrees. Triode devices in series with the Miller capacitors (PMOS 1/0.5 um on VSS, NMOS 0.5/1 um on VDD, 11 to 55 kohm over the corners) add a zero that took the margin back, but UGA1's settling grew to 1.515 us at slow_cold, so the Miller capacitors went from 22 to 20 um. In single-bench runs on commit 1cc365a the one-state offset sigma reads at most 3.32 mV at 0.15 V and 3.34 mV at VDD - 0.15 V in the 800 samples, UGA1's settling 1.247 us at slow_cold, the worst phase margin 55.92 degrees at fast_hot and the input capacitance spread at most 5.61 fF. The chopped gain near VCM fell by 0.00003 to 0.00006, which the sizing request took. uga_dc now prints the offset at both ends of its sweep. The larger current switches raise the input capacitance spread by about 0.5 fF at the 105 C crossings (record of crossings). Switches of 6/4 um would add 0.37 fF at fast_hot_low and none at slow_hot, for twice the switches' offset.
+**One-state offset at the ends of the range.** uga_dc read the untrimmed offset at mid-supply alone. At 0.15 V, where the PMOS pair works alone, the one-state offset sigma read 4.97 mV in 200 samples at ff, 1.08 V, -40 C, and 3.52 mV at VDD - 0.15 V. A DC run with a 1 mV source in series with each gate and a 1 nA source across each channel, weighted by the kit's mismatch parameters, predicted 5.03 mV at 0.15 V. It splits into the PMOS pair (2.91 mV), the NMOS current switches (2.94 mV), which carry the whole NMOS tail there and divide it between the folding nodes, the summing stage's bottom sources (2.80 mV) and its top sources (0.63 mV). The same run read 4.7 to 4.9 mV at the other three conditions. The pair stays as the input capacitance budget sets it. The current switches work in weak inversion, so we grew them at their W/L to 12/8 um, and the bottom sources to 4.4/8 um, at the W/L that the saturation voltage at ff 105 C allows. Four times the gate area on the mirror node cost 8 degrees of phase margin at fast_hot. Wider NMOS output devices with a wider replica took the margin back, but lowered gate_n to 0.26 V at ff, 1.08 V, 105 C, where the NMOS cascodes went into triode and the follower read 0.960 to 1.035 without mismatch. Splitting each bottom source into a mirror part and a fixed part cost 3.7 degrees. Triode devices in series with the Miller capacitors (PMOS 1/0.5 um on VSS, NMOS 0.5/1 um on VDD, 11 to 55 kohm over the corners) add a zero that took the margin back, but UGA1's settling grew to 1.515 us at slow_cold, so the Miller capacitors went from 22 to 20 um. In the sign-off run of commit a181063 the one-state offset sigma reads at most 3.325 mV at 0.15 V and 3.341 mV at VDD - 0.15 V in the 800 samples, UGA1's settling 1.247 us at slow_cold, the worst phase margin 55.92 degrees at fast_hot and the input capacitance spread at most 5.61 fF, as in single-bench runs on commit 1cc365a. The chopped gain near VCM fell by 0.00003 to 0.00006, which the sizing request took. uga_dc now prints the offset at both ends of its sweep. The larger current switches raise the input capacitance spread by about 0.5 fF at the 105 C crossings (record of crossings). Switches of 6/4 um would add 0.37 fF at fast_hot_low and none at slow_hot, for twice the switches' offset.
 
-**Compensation zero moved the poles.** In the sign-off run of commit dfc6175, on capacitors solved for the new gains, the ring read 9.663 kHz and Q = 5.388 at typical, 1.2% below its row's floor after 9.782 kHz and 5.526 before, and 0.9 and 1.3% lower at slow_cold and fast_hot. Single-bench rings at typical placed the cause. The old UGA on the new capacitors read 9.771 kHz and the new UGA on the old capacitors 9.674 kHz. The new UGA without the triode devices read 9.801 kHz, while the old bottom sources or the old current switches left it at 9.663 and 9.631 kHz. The charge equations do not see it. The switch_charge bench's terms with the new UGA move their f0 by -0.05%, the lower UGA gain by less than 0.1%, and the wiring of the redrawn cda2 by less than 0.2 fF on any net. So the zero acts on the islands through a charge that the bench terms do not hold, which we have not found. We fitted the remainders again to that ring with the same run's switch-charge terms (x1 from -25.1 to -40.0 fF, x2 from 57.9 to 49.1 fF), moved the corners' switch-charge terms by the same change at typical, held the target gain, since the carrier fit of that run reads an unsettled record, and solved the capacitors again.
+**Compensation zero moved the poles.** In the sign-off run of commit dfc6175, on capacitors solved for the new gains, the ring read 9.663 kHz and Q = 5.388 at typical, 1.2% below its row's floor after 9.782 kHz and 5.526 before, and 0.9 and 1.3% lower at slow_cold and fast_hot. Single-bench rings at typical placed the cause. The old UGA on the new capacitors read 9.771 kHz and the new UGA on the old capacitors 9.674 kHz. The new UGA without the triode devices read 9.801 kHz, while the old bottom sources or the old current switches left it at 9.663 and 9.631 kHz. The charge equations do not see it. The switch_charge bench's terms with the new UGA move their f0 by -0.05%, the lower UGA gain by less than 0.1%, and the wiring of the redrawn cda2 by less than 0.2 fF on any net. So the zero acts on the islands through a charge that the bench terms do not hold, which we have not found. We fitted the remainders again to that ring with the same run's switch-charge terms (x1 from -25.1 to -40.0 fF, x2 from 57.9 to 49.1 fF), moved the corners' switch-charge terms by the same change at typical, held the target gain, since the carrier fit of that run reads an unsettled record, and solved the capacitors again. In the sign-off run of commit a181063 the ring reads 9.842 kHz and Q = 5.376 at typical, 9.120 kHz and 5.878 at slow_cold and 10.528 kHz and 4.917 at fast_hot.
 
 
 ## VCM buffer
@@ -135,7 +135,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 ## CI time
 
-**CPU budget.** The sign-off run of commit fa1dd00 took 55 minutes and 322 CPU minutes, the carrier's six runs 137 of them, and the item stands in signoff/pending. The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
+**CPU budget.** In the sign-off run of commit a181063 the whole CI run took 57 minutes, and the filter benches' run folders add up to 356 CPU minutes, the carrier's six runs 135 of them, so the item stands in signoff/pending. The sign-off run of commit fa1dd00 took 55 minutes and 322 CPU minutes. The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
 
 **Matrix solver.** On a copy of the ring deck run to 40 us at typical on commit f11f47a, ngspice spent 98.5 s of its 117.5 s of analysis loading the devices, nearly all of it in the PSP model, and 14.1 s factoring and solving the matrix with Sparse 1.3, the solver the benches use. The same run with KLU had not reached its end after 5.4 minutes, so we kept Sparse 1.3.
 
@@ -155,7 +155,7 @@ The clocks that the filter rig and the switch_charge bench share now have eight 
 | thd | typical | 1737 | 101,980 | 93,886 | -38.209 dBc, gain 0.88792 | -38.209 dBc, 0.88795 |
 | carrier_small | typical | 1699 | 98,525 | 90,596 | gain 1.0517 | 1.0526 |
 
-The test-mode runs with these edges are in the next entry. In the sign-off run of commit fa1dd00 every filter run with eight corners ran to its end, the three mismatch samples of the carrier at slow_cold among them.
+The test-mode runs with these edges are in the next entry. In the sign-off run of commit a181063 every filter run ran to its end, the three mismatch samples of the carrier at slow_cold among them.
 
 **Shorter test-mode record.** The test-mode record ran 335 us. The in-filter gains need one carrier period of samples from the running filter, so the filter stretch now ends at 130 us instead of 140 us, and the regression starts where the filter leaves its parked state at 21 us instead of 25 us. UGA1's first level keeps its 25 us for the synchronizer, and its other levels last 12.5 us instead of 15 us, which leaves the test follower 2.5 us to settle into 10 pF and 1 Mohm before the 10 us average. The record now ends at 315 us. Every TSEL change sits a whole number of clock periods from where it was, so the synchronizer takes as long as before.
 
