@@ -7,7 +7,7 @@ bsource src 0 v = v(vdd)/2 + 0.05*sin(6.283185307*10k*time)*v(vdd)/{vdd}
 
 .control
 save v(ph1) v(src) v(vout) v(xdut.vcm) v(xdut.o2)
-tran 100n 0.36m 0 250n
+tran 100n 0.8m 0 250n
 
 set wr_singlescale
 set wr_vecnames

@@ -202,6 +202,37 @@ def carrier_gain(samples, fs, f_carrier, source_amplitude, pole=None):
     return float(amplitude / source_amplitude)
 
 
+class CarrierFit(NamedTuple):
+    gain: float
+    shift: float
+
+
+def settled_carrier_gain(source, output, fs, f_carrier, shift, pole, harmonics=(1, 2, 3)):
+    """Gain at the carrier, fitted with the decaying start-up mode and the output's first harmonics,
+    and its relative change when the fit starts shift samples later.
+
+    The carrier lies close to the filter's pole, and harmonics left out of the fit pull the mode, so
+    only a record over which the start can move without changing the gain gives a settled figure.
+    """
+    source = _samples(source, "source samples", 4)
+    output = _samples(output, "output samples", 4)
+    if source.size != output.size:
+        raise MeasurementError(f"source has {source.size} samples and output {output.size}")
+    if isinstance(shift, bool) or not isinstance(shift, (int, np.integer)) or not 0 < shift < source.size:
+        raise MeasurementError(f"shift must be a whole number of samples inside the record, got {shift!r}")
+
+    gains = []
+    for first in (0, shift):
+        (amplitude,) = _harmonic_fit(source[first:], fs, f_carrier, [1])
+        if amplitude <= 1e-6 * np.max(np.abs(source)):
+            raise MeasurementError("no carrier in the source")
+        amplitudes = _harmonic_fit(output[first:], fs, f_carrier, harmonics, pole)
+        if amplitudes[0] <= 1e-6 * np.max(np.abs(output)):
+            raise MeasurementError("no carrier in the output")
+        gains.append(amplitudes[0] / amplitude)
+    return CarrierFit(float(gains[0]), float(abs(gains[1] / gains[0] - 1)))
+
+
 def thd_dbc(samples, fs, f_carrier, highest=9, pole=None):
     amplitudes = _harmonic_fit(samples, fs, f_carrier, range(1, highest + 1), pole)
     if amplitudes[0] <= 1e-6 * np.max(np.abs(samples)):

@@ -14,9 +14,14 @@ CHOP_PERIOD = 10e-6
 LAST_WINDOW = 1.0e-3
 # The filter leaves its parked state at the PH2 edge near 20.8 us
 RUN_START = 21e-6
-# Carrier figures use the samples after this time, fitted together with the decaying
-# start-up mode.
+# Swing figures use the samples after this time.
 SETTLE_START = 50e-6
+# The carrier gain is fitted from GAIN_START to the record's end, together with the decaying
+# start-up mode and the first harmonics, and again from GAIN_SHIFT later. At 0.6 Vpp the start-up
+# ring is no single mode, so earlier starts or shorter records read the gain up to 1% off.
+GAIN_START = 250e-6
+GAIN_SHIFT = 100e-6
+GAIN_END = 0.8e-3
 POLE_START = (0.969561, 0.313040)
 # The regression needs no steady state, only one carrier period of samples from the
 # running filter, which takes x1 over its whole swing.
@@ -126,16 +131,20 @@ def carrier():
     data = load("carrier", "v(ph1)", "v(src)", "v(vout)", "v(vcm)", "v(o2)")
     time = data.time
     start, edges = settled_window(data, clock_edges(data))
+    if time[-1] < GAIN_END - waves.SAMPLE_LEAD:
+        raise PostError(f"run ends at {time[-1] * 1e6:.4g} us, before the {GAIN_END * 1e6:g} us that the carrier fit needs")
 
-    source = waves.sample_before(time, data["v(src)"], edges)
-    output = waves.sample_before(time, data["v(vout)"], edges)
-    amplitude = measure.carrier_gain(source, SAMPLE_RATE, CARRIER, 1.0)
-    gain = measure.carrier_gain(output, SAMPLE_RATE, CARRIER, amplitude, pole=POLE_START)
+    fitted = edges[edges - waves.SAMPLE_LEAD >= GAIN_START]
+    source = waves.sample_before(time, data["v(src)"], fitted)
+    output = waves.sample_before(time, data["v(vout)"], fitted)
+    shift = round(GAIN_SHIFT * SAMPLE_RATE)
+    fit = measure.settled_carrier_gain(source, output, SAMPLE_RATE, CARRIER, shift, POLE_START)
 
     vcm = waves.sample_before(time, data["v(vcm)"], edges)
     window = data.window(start)
     return [
-        ("gain", gain),
+        ("gain", fit.gain),
+        ("gain_shift_pct", 100 * fit.shift),
         ("vcm_error_mv", 1e3 * np.max(np.abs(vcm - np.mean(vcm)))),
         ("vout_min", np.min(data["v(vout)"][window])),
         ("vout_max", np.max(data["v(vout)"][window])),

@@ -279,3 +279,87 @@ def test_thd_through_start_up_ringing():
     samples = 0.3 * np.sin(phase) + 3e-4 * np.sin(3 * phase) + _carrier_with_mode(0.0)
     thd = measure.thd_dbc(samples, fs, 10e3, pole=(np.sqrt(0.94), 0.313))
     assert thd == pytest.approx(20 * np.log10(1e-3), abs=0.01)
+
+
+# Carrier beside a close start-up mode
+
+def _start_up_record(gain, ring=0.25, other=(9.95e3, 5.0, 0.05), second_dbc=-42.0, start=50e-6,
+                     stop=360e-6, sign=1.0):
+    """Source and output from start to stop. The carrier starts at 21 us with the filter's mode
+    (9.787 kHz, Q = 5.506) and a weaker one beside it, which no single fitted mode matches."""
+    n = np.arange(round(start * FS), round(stop * FS))
+    time = n / FS - 21e-6
+    phase = 2 * np.pi * 10e3 * time
+    source = 0.6 + 0.3 * np.sin(phase)
+    carrier = sign * gain * 0.3 * (np.sin(phase - 0.3) + 10 ** (second_dbc / 20) * np.sin(2 * phase + 1.1))
+    modes = 0.0
+    for f0, q, amplitude, offset in ((9.787e3, 5.506, ring, 0.4), (*other, -1.0)):
+        sigma = np.pi * f0 / q
+        omega = np.sqrt((2 * np.pi * f0) ** 2 - sigma ** 2)
+        modes = modes + amplitude * np.exp(-sigma * time) * np.cos(omega * time + offset)
+    return source, 0.6 + carrier + modes + 2e-3 * (-1.0) ** n
+
+
+POLE_START = (0.969561, 0.313040)
+
+
+# The fit of the CI window with the carrier alone beside the mode, as the carrier post made it,
+# read the typical corner's settled gain 1% low
+def test_free_pole_fit_without_the_harmonics_misses_the_carrier():
+    source, output = _start_up_record(1.0536)
+    gain = measure.carrier_gain(output, FS, 10e3, 0.3, pole=POLE_START)
+    assert abs(gain / 1.0536 - 1) > 0.005
+
+
+@pytest.mark.parametrize("gain, ring", [(1.0536, 0.25), (0.5, 0.4), (1.9, 0.15)])
+def test_settled_carrier_gain_beside_a_close_start_up_mode(gain, ring):
+    source, output = _start_up_record(gain, ring)
+    fit = measure.settled_carrier_gain(source, output, FS, 10e3, 20, POLE_START)
+    assert fit.gain == pytest.approx(gain, rel=3e-4)
+    assert fit.shift < 1e-3
+
+
+def test_settled_carrier_gain_reads_the_shift_of_an_unsettled_record():
+    source, output = _start_up_record(1.0536, other=(9.5e3, 8.0, 0.2))
+    fit = measure.settled_carrier_gain(source, output, FS, 10e3, 20, POLE_START)
+    assert fit.shift > 2e-3
+
+
+def test_settled_carrier_gain_shift_in_both_orders():
+    first = _start_up_record(1.0536, other=(9.5e3, 8.0, 0.2))
+    second = _start_up_record(1.0536, other=(9.5e3, 8.0, 0.2), start=150e-6)
+    early = measure.settled_carrier_gain(*first, FS, 10e3, 20, POLE_START)
+    late = measure.settled_carrier_gain(*second, FS, 10e3, 20, POLE_START)
+    assert early.shift > 0 and late.shift > 0
+    assert early.shift != pytest.approx(late.shift, rel=0.1)
+
+
+def test_settled_carrier_gain_is_positive_for_an_inverted_output():
+    source, output = _start_up_record(0.8, sign=-1.0)
+    fit = measure.settled_carrier_gain(source, output, FS, 10e3, 20, POLE_START)
+    assert fit.gain == pytest.approx(0.8, rel=3e-4)
+
+
+@pytest.mark.parametrize("case", ["nan", "lengths", "flat output", "flat source", "no shift", "long shift",
+                                  "fractional shift", "bad pole"])
+def test_settled_carrier_gain_rejects_bad_input(case):
+    source, output = _start_up_record(1.0)
+    shift, pole = 20, POLE_START
+    if case == "nan":
+        output[30] = np.nan
+    elif case == "lengths":
+        output = output[:-1]
+    elif case == "flat output":
+        output = np.full(output.size, 0.6)
+    elif case == "flat source":
+        source = np.full(source.size, 0.6)
+    elif case == "no shift":
+        shift = 0
+    elif case == "long shift":
+        shift = source.size
+    elif case == "fractional shift":
+        shift = 20.5
+    elif case == "bad pole":
+        pole = (1.2, 0.3)
+    with pytest.raises(MeasurementError):
+        measure.settled_carrier_gain(source, output, FS, 10e3, shift, pole)

@@ -208,6 +208,7 @@ def test_cases_differ_between_phases(bench, column):
 def test_carrier_figures():
     found = dict(figures(run_post("carrier", CASES / "post")))
     assert found["gain"] == pytest.approx(0.97, abs=1e-6)
+    assert found["gain_shift_pct"] == pytest.approx(0.0, abs=1e-6)
     # 230 samples after the settling start, with +0.8 and -0.5 mV spikes among them
     assert found["vcm_error_mv"] == pytest.approx(0.8 - 0.3 / 230, abs=1e-5)
     assert found["vout_min"] == pytest.approx(0.307, abs=1e-6)
@@ -499,3 +500,13 @@ def test_testmode_reads_bench_names(tmp_path, monkeypatch, capsys):
     assert code == 0, output.err
     expected = run_post("testmode", CASES / "post").stdout
     assert output.out == expected
+
+
+def test_carrier_run_ending_before_its_fit_fails(tmp_path, monkeypatch, capsys):
+    data = waves.read(CASES / "post" / "carrier.txt")
+    keep = data.time < 0.7e-3
+    write_waves(tmp_path / "carrier.txt", data.names, [data[name][keep] for name in data.names])
+    code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert output.out == ""
+    assert "carrier fit needs" in output.err

@@ -88,6 +88,8 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Step landing on the PH2 edge.** With the test control in Icarus the carrier at slow_cold ran to its end, but the ring at slow_cold still stopped at 148.5 us, on the first corner of a PH2 rising edge. Its steps had grown from 0.02 ns, where the PH1 signal line opened at 148.341 us, to 36 ns, and the step that landed on the edge was the last one accepted. PH2 has risen by only 68 mV at the edge's first corner and no gate switches there, so we take the state left by that long trapezoidal step to be the trouble rather than an event on the edge. The same run to 148.6 us with a breakpoint 10 ns or 40 ns before each phase start passed the edge, for 479 and 492 s of CPU against 464 s to the stop. The filter rig then placed a breakpoint 10 ns before each phase starts, and 3 ns before the chopper flips at each of the three corners (33.5, 43.7 and 58.4 ns after PH2 falls in the edges bench), where the earlier testmode runs at typical and slow_cold had stopped. With them the ring at slow_cold ran to its end (8.939 kHz and Q = 5.810), and so did the testmode runs at slow_cold and fast_hot, which had stopped at 155.86 and 243.5 us. The carrier at typical, which had run to its end without them, then stopped at 285.844 us, 41.8 ns after PH2 fell. In the running filter at typical the chopper flips 41.7 to 43.8 ns after PH2 falls, and after the breakpoint 2 ns earlier the step had grown from 0.35 to 0.76 ns when it reached the flip. With corners every 0.5 ns through a window around the flip at each corner (30 to 35, 39.5 to 45 and 52 to 59.5 ns after PH2 falls), as on the clock edges, the carrier at typical ran to its end (0.9810, 1233 s of CPU against 1175 s without any breakpoint). The THD run at slow_cold then stopped at 153.335 us, 33.3 ns after PH1 fell. Its step had grown from 0.04 ns, where the node line opened at 20 ns, to 2.9 ns, and the next step would have spanned the signal line's opening at 39 ns. The rig now also puts corners every 0.5 ns through a window around each signal line's opening at each corner (21.5 to 24, 28 to 30.5 and 37.5 to 40 ns after either phase falls). The node lines stopped no run until the ring at slow_cold on the capacitors of commit 9b7a5d4, whose step failed 16 ns after PH2 fell, the step before the node line opens at about 20 ns. The rig now also puts corners every 0.5 ns around each node line's opening (11.5 to 12.5, 14.5 to 15.5 and 19.5 to 21 ns after either phase falls), and with them that ring ran to its end (9.120 kHz and Q = 5.878). With these windows the THD and carrier runs at slow_cold ran to their ends (1235 and 1187 s of CPU). The other filter runs were last made with the earlier breakpoints and have not been repeated with the windows. The supply ramp keeps its corner every 10 ns.
 
+**Carrier fit on an unsettled record.** The carrier post fitted the fundamental together with a free decaying mode on the samples from 50 to 360 us. On the capacitors of commit a181063 we ran the carrier at typical to 1.0 ms. Its first 360 us read 1.0125 with that fit, while the mode and the first three harmonics fitted from 250 or 350 us to any end from 0.72 to 1.0 ms read 1.0260 to 1.0300, and the mode held at the ring's pole (9.842 kHz, Q = 5.376) read 1.0276 to 1.0284 from any start up to 450 us to ends of 0.72 and 0.86 ms. At 0.6 Vpp the start-up ring is no single mode, since its pole moves with level, so fits that start earlier or end before 0.7 ms read the gain up to 3% off. A synthetic record with the ring beside the carrier and a second harmonic at -42 dBc shows that a fit without the harmonics also pulls the mode (tests/test_measure.py). The 0.1 Vpp carrier settles sooner and reads 1.0274 to 1.0289 for any fit from 50 to 250 us that ends after 0.5 ms. Both carrier records now run to 0.8 ms, the gain is fitted from 250 us with the mode and the first three harmonics, and the post prints how far the gain moves when the fit starts 100 us later, which a project row holds to 0.2%. On 1.0 ms runs cut to 0.8 ms this reads 1.0297 (a shift of 0.03%) at typical, 0.7945 (0.06%) at slow_cold, 0.8230 (0.06%) in the first mismatch sample at slow_cold, 0.7156 (0.12%) at fast_hot and 1.0285 (0.002%) at 0.1 Vpp. The longer records cost about 2.2 times the carrier's CPU time.
+
 **Carrier gain low after the re-solve.** Solved again with the switch charge and a remainder fitted to the ring, the filter read a carrier gain of 0.9347 at typical, where the charge equations gave 1.000 for the same capacitors. Two causes showed up. The bottom line's drop at every PH2 start had been in the ring that the remainder was fitted to. And the gain falls with the swing: on the same capacitors with the race fixed, the carrier read 0.998 at 0.1 Vpp with trapezoidal integration and 0.933 at 0.6 Vpp with gear, while the ring read 9.950 and 9.944 kHz and Q = 4.942 and 4.928 with the two methods. The level dependence of the switch charge, which the spread rows measure, compresses the gain at the row's swing. We then fitted the remainders to the ring's f0 and to the carrier gain at 0.6 Vpp, but the capacitors solved with them read 0.877 at typical, with the own pieces still counted at the phase capacitance. Counted at the gap capacitance, the charge equations give the ring's Q as well, and the remainders are now fitted to the ring's f0 and Q. On those capacitors the charge equations give 0.928 at the carrier for a small signal against the 0.877 read at 0.6 Vpp, a compression of 0.944, so the target gain is now 1/0.944 = 1.059. Solved with it, the capacitors read 10.001 kHz and Q = 5.083 in the ring and 0.982 at the carrier, against 9.9985 kHz, 5.080 and 1.000 from the charge equations, all with trapezoidal integration.
 
 **Plate-side dummies moved the poles.** A half-size dummy is on while its plate joins the input node and adds 9.55 fF there (tg_cap bench, typical). The dummies on Cs1, C3 and Cs2 moved the ring at typical from 9.944 to 10.686 kHz and the carrier gain to 0.767. The charge equations with these capacitances on the plates and the new switch-charge terms gave 10.71 kHz, so the sizing request now carries them, and the capacitors were solved again.
@@ -139,7 +141,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Matrix solver.** On a copy of the ring deck run to 40 us at typical on commit f11f47a, ngspice spent 98.5 s of its 117.5 s of analysis loading the devices, nearly all of it in the PSP model, and 14.1 s factoring and solving the matrix with Sparse 1.3, the solver the benches use. The same run with KLU had not reached its end after 5.4 minutes, so we kept Sparse 1.3.
 
-**Shorter carrier record.** The carrier at typical on commit f11f47a read a gain of 1.0585 from its 0.36 ms record. Fitted on the same run ending at 330 us, it read 1.0798, and ending between 260 and 300 us, with two carrier periods, 0.970 to 1.289, while vout_min and o2_max moved by up to 80 mV. The pole at 10.72 kHz and Q = 7.7 sits close to the carrier and decays over about 230 us, so a shorter fit cannot tell the start-up mode from the carrier, and the carrier, 0.1 Vpp carrier and THD records keep their 0.36 ms.
+**Shorter carrier record.** The carrier at typical on commit f11f47a read a gain of 1.0585 from its 0.36 ms record. Fitted on the same run ending at 330 us, it read 1.0798, and ending between 260 and 300 us, with two carrier periods, 0.970 to 1.289, while vout_min and o2_max moved by up to 80 mV. The pole at 10.72 kHz and Q = 7.7 sits close to the carrier and decays over about 230 us, so a shorter fit cannot tell the start-up mode from the carrier, and the THD record keeps its 0.36 ms. The two carrier records have since grown to 0.8 ms (section Whole filter, Carrier fit on an unsettled record).
 
 **Shorter ring record.** Cut from 250 us to 200 us, the ring at typical on commit f11f47a moved f0 by 0.0002 kHz and Q by 0.078, inside a tenth of their windows. At slow_cold, where Q is 10.9, the same cut moved Q by 0.33, and a cut to 230 us already by 0.16, so the ring keeps its 0.25 ms and its post now refuses fewer than 37 samples after the step.
 
