@@ -284,3 +284,9 @@ on the numbering of the tables above.
      - Blocks the offset row.
      - Larger current switches and summing sources, and a compensation zero.
      - uga_offset_bottom and uga_offset_top.
+   * - 32
+     - The 0.6 Vpp carrier fit took 310 us of samples, before the start-up ring becomes one mode, and read
+       1.7% low at typical.
+     - Hides a gain off its row.
+     - Fit from 250 us of 0.8 ms, with three harmonics.
+     - carrier_settled and a synthetic case.

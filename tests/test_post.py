@@ -455,14 +455,16 @@ def test_testmode_level_starting_on_the_step(tmp_path, monkeypatch, capsys):
     assert_edited_testmode_reads_the_same(edit, tmp_path, monkeypatch, capsys)
 
 
-def test_short_carrier_run_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("end, message", [(0.3e-3, "before three carrier periods"),
+                                          (0.7e-3, "carrier fit needs")])
+def test_short_carrier_run_fails(end, message, tmp_path, monkeypatch, capsys):
     data = waves.read(CASES / "post" / "carrier.txt")
-    keep = data.time < 0.3e-3
+    keep = data.time < end
     write_waves(tmp_path / "carrier.txt", data.names, [data[name][keep] for name in data.names])
     code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
     assert code != 0
     assert output.out == ""
-    assert "before three carrier periods" in output.err
+    assert message in output.err
 
 
 def test_wrong_clock_rate_fails(tmp_path, monkeypatch, capsys):
@@ -501,12 +503,3 @@ def test_testmode_reads_bench_names(tmp_path, monkeypatch, capsys):
     expected = run_post("testmode", CASES / "post").stdout
     assert output.out == expected
 
-
-def test_carrier_run_ending_before_its_fit_fails(tmp_path, monkeypatch, capsys):
-    data = waves.read(CASES / "post" / "carrier.txt")
-    keep = data.time < 0.7e-3
-    write_waves(tmp_path / "carrier.txt", data.names, [data[name][keep] for name in data.names])
-    code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
-    assert code != 0
-    assert output.out == ""
-    assert "carrier fit needs" in output.err

@@ -54,14 +54,14 @@ Each line was fully off before the next one started to fall in single-bench runs
 
 ## Results
 
-The sign-off run of commit a181063 in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the UGA's current switches and summing stage sized for the one-state offset, the compensation zero in series with its Miller capacitors, the capacitors solved again for that UGA and the two remainders fitted to the ring on the extraction at typical. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration ended SIGNOFF OPEN, since every row it missed stands in signoff/pending with these figures.
+The sign-off run of commit 514c82a in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the UGA's current switches and summing stage sized for the one-state offset, the compensation zero in series with its Miller capacitors, the capacitors solved again for that UGA and the two remainders fitted to the ring on the extraction at typical, all as in commit a181063. Its carrier benches run to 0.8 ms and fit the gain from 250 us. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration ended SIGNOFF OPEN, since every row it missed stands in signoff/pending with these figures.
 
-At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vpp carrier reads 1.0125, inside its row, and the 0.1 Vpp carrier 1.0306. Both carrier figures come from a fit of 310 us of samples that also fits the start-up ring, and they are not yet settled gains. At fast_hot the ring reads 10.528 kHz and Q = 4.917, and at slow_cold 9.120 kHz and Q = 5.878. Every filter run ended at every corner.
+At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vpp carrier reads 1.0297, inside its row, and the 0.1 Vpp carrier 1.0285, so the filter hardly compresses. Moving the fit's start by 100 us moves these gains by 0.031% and 0.002%, and by at most 0.115% at any corner. In the second and third mismatch samples at slow_cold they move by 0.34% and 0.50%, which the project row does not judge, so those two gains are not yet settled to 0.2%. The target gain stays at 1.0589, above the 1.0158 that docub.calibrate gives from these figures, since the capacitors solved for 1.0158 read 0.9762 at typical and stopped the carrier at slow_cold in the supply ramp (record of design failures, section Target gain from the settled carrier). At fast_hot the ring reads 10.528 kHz and Q = 4.917, and at slow_cold 9.120 kHz and Q = 5.878. Every filter run ended at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 1.0125 | typical | met, extracted cda2 |
-| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.7171 | fast_hot (0.7972 at slow_cold) | missed, extracted cda2 |
+| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 1.0297 | typical | met, extracted cda2 |
+| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.7156 | fast_hot (0.7945 at slow_cold) | missed, extracted cda2 |
 | centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 9.120 (9.842 at typical, 10.528 at fast_hot) | slow_cold | missed, extracted cda2 |
 | pole Q fitted from the step-response ringing | 4.2 to 5.8 | 5.878 (5.376 at typical, 4.917 at fast_hot) | slow_cold | missed, extracted cda2 |
 | UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98753 and 1.00304 | 800 mismatch samples | missed on the schematic |
@@ -73,35 +73,37 @@ At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vp
 | start-up time of the bias, fast and slow ramps | at most 20 us | 1.318 | slow_cold | met on the schematic |
 | test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0418 | fast_hot | met, extracted cda2 |
 | supply power of the running filter | at most 300 uW | 248.2 | typical | met, extracted cda2 |
-| o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.2464 and 0.8132 | slow_cold, 3 samples | met, extracted cda2 |
-| carrier gain under mismatch | 0.89 to 1.12 V/V | 0.7551 | slow_cold, 3 samples | missed, extracted cda2 |
+| o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.2245 and 0.8244 | slow_cold, 3 samples | met, extracted cda2 |
+| carrier gain under mismatch | 0.89 to 1.12 V/V | 0.7720 | slow_cold, 3 samples | missed, extracted cda2 |
 | THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -44.86 | typical | missed, extracted cda2 |
-| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0306 | typical | met, extracted cda2 |
+| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0285 | typical | met, extracted cda2 |
 | spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 11.44 | typical | missed, extracted cda2 |
 | spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 5.17 | typical | missed, extracted cda2 |
+| change of the 0.6 Vpp carrier gain when its fit starts 100 us later (project row) | at most 0.2 % | 0.115 | fast_hot | met, extracted cda2 |
+| change of the 0.1 Vpp carrier gain when its fit starts 100 us later (project row) | at most 0.2 % | 0.002 | typical | met, extracted cda2 |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 5.61 | typical | met on the schematic |
 
 The sign-off table of the tool says 'schematic' for every row, since section 1 and the other blocks have no layout. The rows marked extracted above ran with cda2's extraction. The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured.
 
 ### CPU time
 
-Each bench's time in the sign-off run of commit a181063, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). The carrier's six runs are the three corners and the three mismatch samples at slow_cold.
+Each bench's time in the sign-off run of commit 514c82a, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). The machine also ran five or six filter runs of its own through the first 95 minutes of that run, so the times of the benches that ran then are longer than they would be alone. The carrier's six runs are the three corners and the three mismatch samples at slow_cold.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| bias_start | 3 | 0.4 | 0.1 |
-| carrier | 6 | 135.4 | 24.2 |
-| carrier_small | 1 | 20.8 | 20.8 |
-| ring | 3 | 47.7 | 16.2 |
-| switch_charge | 3 | 42.2 | 17.7 |
-| testmode | 3 | 37.1 | 12.4 |
-| thd | 1 | 22.0 | 22.0 |
-| uga_cin | 3 | 0.5 | 0.2 |
-| uga_dc | 800 | 42.5 | 0.1 |
-| uga_loop | 3 | 1.7 | 0.8 |
-| uga_settle | 1 | 5.7 | 5.7 |
+| bias_start | 3 | 0.6 | 0.2 |
+| carrier | 6 | 507.6 | 95.7 |
+| carrier_small | 1 | 78.8 | 78.8 |
+| ring | 3 | 96.1 | 32.4 |
+| switch_charge | 3 | 47.6 | 25.6 |
+| testmode | 3 | 68.8 | 23.6 |
+| thd | 1 | 42.2 | 42.2 |
+| uga_cin | 3 | 0.6 | 0.2 |
+| uga_dc | 800 | 68.0 | 0.2 |
+| uga_loop | 3 | 3.0 | 1.5 |
+| uga_settle | 1 | 9.9 | 9.9 |
 
-The whole CI run took 57 minutes, and the filter benches' run folders add up to 356 CPU minutes, against an aim of 30 minutes and 200 CPU minutes, so it stands in signoff/pending. The sign-off run of commit 6c2cb6d, on the old UGA input and capacitors, took 68 minutes and 405 CPU minutes of user time. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
+The whole CI run took 158 minutes, and the filter benches' run folders add up to 923 CPU minutes, against an aim of 30 minutes and 200 CPU minutes, so it stands in signoff/pending. The sign-off run of commit a181063, with 0.36 ms carrier records and no other load, took 57 minutes and 356 CPU minutes. The sign-off run of commit 6c2cb6d, on the old UGA input and capacitors, took 68 minutes and 405 CPU minutes of user time. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
 
 ## Getting started
 

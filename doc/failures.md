@@ -88,7 +88,9 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Step landing on the PH2 edge.** With the test control in Icarus the carrier at slow_cold ran to its end, but the ring at slow_cold still stopped at 148.5 us, on the first corner of a PH2 rising edge. Its steps had grown from 0.02 ns, where the PH1 signal line opened at 148.341 us, to 36 ns, and the step that landed on the edge was the last one accepted. PH2 has risen by only 68 mV at the edge's first corner and no gate switches there, so we take the state left by that long trapezoidal step to be the trouble rather than an event on the edge. The same run to 148.6 us with a breakpoint 10 ns or 40 ns before each phase start passed the edge, for 479 and 492 s of CPU against 464 s to the stop. The filter rig then placed a breakpoint 10 ns before each phase starts, and 3 ns before the chopper flips at each of the three corners (33.5, 43.7 and 58.4 ns after PH2 falls in the edges bench), where the earlier testmode runs at typical and slow_cold had stopped. With them the ring at slow_cold ran to its end (8.939 kHz and Q = 5.810), and so did the testmode runs at slow_cold and fast_hot, which had stopped at 155.86 and 243.5 us. The carrier at typical, which had run to its end without them, then stopped at 285.844 us, 41.8 ns after PH2 fell. In the running filter at typical the chopper flips 41.7 to 43.8 ns after PH2 falls, and after the breakpoint 2 ns earlier the step had grown from 0.35 to 0.76 ns when it reached the flip. With corners every 0.5 ns through a window around the flip at each corner (30 to 35, 39.5 to 45 and 52 to 59.5 ns after PH2 falls), as on the clock edges, the carrier at typical ran to its end (0.9810, 1233 s of CPU against 1175 s without any breakpoint). The THD run at slow_cold then stopped at 153.335 us, 33.3 ns after PH1 fell. Its step had grown from 0.04 ns, where the node line opened at 20 ns, to 2.9 ns, and the next step would have spanned the signal line's opening at 39 ns. The rig now also puts corners every 0.5 ns through a window around each signal line's opening at each corner (21.5 to 24, 28 to 30.5 and 37.5 to 40 ns after either phase falls). The node lines stopped no run until the ring at slow_cold on the capacitors of commit 9b7a5d4, whose step failed 16 ns after PH2 fell, the step before the node line opens at about 20 ns. The rig now also puts corners every 0.5 ns around each node line's opening (11.5 to 12.5, 14.5 to 15.5 and 19.5 to 21 ns after either phase falls), and with them that ring ran to its end (9.120 kHz and Q = 5.878). With these windows the THD and carrier runs at slow_cold ran to their ends (1235 and 1187 s of CPU). The other filter runs were last made with the earlier breakpoints and have not been repeated with the windows. The supply ramp keeps its corner every 10 ns.
 
-**Carrier fit on an unsettled record.** The carrier post fitted the fundamental together with a free decaying mode on the samples from 50 to 360 us. On the capacitors of commit a181063 we ran the carrier at typical to 1.0 ms. Its first 360 us read 1.0125 with that fit, while the mode and the first three harmonics fitted from 250 or 350 us to any end from 0.72 to 1.0 ms read 1.0260 to 1.0300, and the mode held at the ring's pole (9.842 kHz, Q = 5.376) read 1.0276 to 1.0284 from any start up to 450 us to ends of 0.72 and 0.86 ms. At 0.6 Vpp the start-up ring is no single mode, since its pole moves with level, so fits that start earlier or end before 0.7 ms read the gain up to 3% off. A synthetic record with the ring beside the carrier and a second harmonic at -42 dBc shows that a fit without the harmonics also pulls the mode (tests/test_measure.py). The 0.1 Vpp carrier settles sooner and reads 1.0274 to 1.0289 for any fit from 50 to 250 us that ends after 0.5 ms. Both carrier records now run to 0.8 ms, the gain is fitted from 250 us with the mode and the first three harmonics, and the post prints how far the gain moves when the fit starts 100 us later, which a project row holds to 0.2%. On 1.0 ms runs cut to 0.8 ms this reads 1.0297 (a shift of 0.03%) at typical, 0.7945 (0.06%) at slow_cold, 0.8230 (0.06%) in the first mismatch sample at slow_cold, 0.7156 (0.12%) at fast_hot and 1.0285 (0.002%) at 0.1 Vpp. The longer records cost about 2.2 times the carrier's CPU time.
+**Carrier fit on an unsettled record.** The carrier post fitted the fundamental together with a free decaying mode on the samples from 50 to 360 us. On the capacitors of commit a181063 we ran the carrier at typical to 1.0 ms. Its first 360 us read 1.0125 with that fit, while the mode and the first three harmonics fitted from 250 or 350 us to any end from 0.72 to 1.0 ms read 1.0260 to 1.0300, and the mode held at the ring's pole (9.842 kHz, Q = 5.376) read 1.0276 to 1.0284 from any start up to 450 us to ends of 0.72 and 0.86 ms. At 0.6 Vpp the start-up ring is no single mode, since its pole moves with level, so fits that start earlier or end before 0.7 ms read the gain up to 3% off. A synthetic record with the ring beside the carrier and a second harmonic at -42 dBc shows that a fit without the harmonics also pulls the mode (tests/test_measure.py). The 0.1 Vpp carrier settles sooner and reads 1.0274 to 1.0289 for any fit from 50 to 250 us that ends after 0.5 ms. Both carrier records now run to 0.8 ms, the gain is fitted from 250 us with the mode and the first three harmonics, and the post prints how far the gain moves when the fit starts 100 us later, which a project row holds to 0.2%. On 1.0 ms runs cut to 0.8 ms this reads 1.0297 (a shift of 0.03%) at typical, 0.7945 (0.06%) at slow_cold, 0.8230 (0.06%) in the first mismatch sample at slow_cold (0.7720 and 0.8545 with shifts of 0.34% and 0.50% in the other two, from the sign-off run of commit 514c82a), 0.7156 (0.12%) at fast_hot and 1.0285 (0.002%) at 0.1 Vpp. The longer records cost about 2.2 times the carrier's CPU time.
+
+**Target gain from the settled carrier.** The target gain of 1.0589 came from a compression of 0.944 on the capacitors of commit d01a30b. On the capacitors of commit a181063 the settled carrier at typical reads 1.0297 at 0.6 Vpp and 1.0285 at 0.1 Vpp, and the charge equations with remainders fitted to that ring give 1.0459 at 10 kHz, so docub.calibrate gives a target of 1.0158. We solved the capacitors with it and drew and extracted cda2 again. In single-bench runs the ring read 9.797 kHz and Q = 5.326 at typical, 9.079 kHz and 5.824 at slow_cold and 10.478 kHz and 4.870 at fast_hot, and the carrier 0.9762 at typical and 0.6996 at fast_hot, while the carrier at slow_cold stopped with 'timestep too small' at 0.41 us, in the supply ramp. A target of 1.03 read 0.9963 at typical, with the ring at 9.816 kHz and Q = 5.353. The lower target moves the typical carrier from 0.020 below the row's top to 0.026 above its floor, lowers both corners' carriers, which are still missed, and stops a run, so we left it out and kept 1.0589.
 
 **Carrier gain low after the re-solve.** Solved again with the switch charge and a remainder fitted to the ring, the filter read a carrier gain of 0.9347 at typical, where the charge equations gave 1.000 for the same capacitors. Two causes showed up. The bottom line's drop at every PH2 start had been in the ring that the remainder was fitted to. And the gain falls with the swing: on the same capacitors with the race fixed, the carrier read 0.998 at 0.1 Vpp with trapezoidal integration and 0.933 at 0.6 Vpp with gear, while the ring read 9.950 and 9.944 kHz and Q = 4.942 and 4.928 with the two methods. The level dependence of the switch charge, which the spread rows measure, compresses the gain at the row's swing. We then fitted the remainders to the ring's f0 and to the carrier gain at 0.6 Vpp, but the capacitors solved with them read 0.877 at typical, with the own pieces still counted at the phase capacitance. Counted at the gap capacitance, the charge equations give the ring's Q as well, and the remainders are now fitted to the ring's f0 and Q. On those capacitors the charge equations give 0.928 at the carrier for a small signal against the 0.877 read at 0.6 Vpp, a compression of 0.944, so the target gain is now 1/0.944 = 1.059. Solved with it, the capacitors read 10.001 kHz and Q = 5.083 in the ring and 0.982 at the carrier, against 9.9985 kHz, 5.080 and 1.000 from the charge equations, all with trapezoidal integration.
 
@@ -123,7 +125,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Carrier gain held by o2's swing.** On the capacitors of commit a370326 the 0.6 Vpp carrier reads 0.9239 at typical while the charge equations give 1.049 for a small signal at 10 kHz. Raising the target gain by that ratio (1.0589 to 1.1358, commit 12351e4) grew the unit to 155.7 fF and left the carrier at 0.9226, with o2 reaching 0.980 V against 0.964 V before, and it moved the ring at typical to 9.716 kHz and Q = 5.406. We took the carrier's gain to be held by UGA2's output swing rather than by the capacitor ratios, and went back to the capacitors of commit a370326. The next entry shows that the swing is not the cause.
 
-**Carrier compression not held by UGA2's swing.** UGA2's output swing does not hold the carrier gain, as the entry above says. A copy of the uga_dc deck at typical, 1.2 V and 27 C without mismatch (commit b5f9230, the UGA as in 6c2cb6d) reads a follower gain of 0.9998 to 1.0002 from 0.2 to 1.05 V, and in the carrier run at typical of the sign-off run of commit 6c2cb6d o2 holds its 0.947 V peak within 0.1 mV over the last 2 us of PH2. We stepped the charge equations one phase at a time on the capacitors of that run, with the remainders fitted again to its ring at typical, where every term held linear gives the solver's 1.051 at 10 kHz, and fitted the carrier as the carrier post does. The transistors read 0.879 for the 0.6 Vpp gain over the 0.1 Vpp gain. The UGA gain following its level gives 0.997, the switch charge of that run's switch_charge bench at each level 0.970, and both 0.968. The decaying mode fitted with the 0.6 Vpp carrier sits at 9.449 kHz and Q = 5.22, against 9.819 kHz and 5.81 at 0.1 Vpp, so poles that move with level detune the carrier. Capacitance that changes with level moves them this way, and the charge equations hold every capacitance fixed. Adding the UGA input capacitance of that run's uga_cin bench at typical (40 fF at VCM, 22 fF at 0.3 V) brings the ratio to 0.947, mostly through x2 below VCM. Adding as well the channels of the gates and dummies that are on at each island, from a copy of the tg_cap deck at typical swept in level (a half-size gate holds 9.5 fF at VCM and 5.1 fF below 0.35 V), brings it to 0.889 if their charge is counted as they close and to 0.921 if also as they open. Neither count gives the fitted mode, so the islands' capacitance against level needs measuring on the drawn circuit before the section is resized. With the UGA's input cut (commit 9deb6dd) and the capacitors solved again, the sign-off run of commit fa1dd00 reads 1.0390 at 0.6 Vpp and 1.0535 at 0.1 Vpp, a compression of 1.4%, and the large-step ring moves f0 by only +0.2% (record of crossings), so the UGA's input capacitance carried most of the level dependence.
+**Carrier compression not held by UGA2's swing.** UGA2's output swing does not hold the carrier gain, as the entry above says. A copy of the uga_dc deck at typical, 1.2 V and 27 C without mismatch (commit b5f9230, the UGA as in 6c2cb6d) reads a follower gain of 0.9998 to 1.0002 from 0.2 to 1.05 V, and in the carrier run at typical of the sign-off run of commit 6c2cb6d o2 holds its 0.947 V peak within 0.1 mV over the last 2 us of PH2. We stepped the charge equations one phase at a time on the capacitors of that run, with the remainders fitted again to its ring at typical, where every term held linear gives the solver's 1.051 at 10 kHz, and fitted the carrier as the carrier post does. The transistors read 0.879 for the 0.6 Vpp gain over the 0.1 Vpp gain. The UGA gain following its level gives 0.997, the switch charge of that run's switch_charge bench at each level 0.970, and both 0.968. The decaying mode fitted with the 0.6 Vpp carrier sits at 9.449 kHz and Q = 5.22, against 9.819 kHz and 5.81 at 0.1 Vpp, so poles that move with level detune the carrier. Capacitance that changes with level moves them this way, and the charge equations hold every capacitance fixed. Adding the UGA input capacitance of that run's uga_cin bench at typical (40 fF at VCM, 22 fF at 0.3 V) brings the ratio to 0.947, mostly through x2 below VCM. Adding as well the channels of the gates and dummies that are on at each island, from a copy of the tg_cap deck at typical swept in level (a half-size gate holds 9.5 fF at VCM and 5.1 fF below 0.35 V), brings it to 0.889 if their charge is counted as they close and to 0.921 if also as they open. Neither count gives the fitted mode, so the islands' capacitance against level needs measuring on the drawn circuit before the section is resized. With the UGA's input cut (commit 9deb6dd) the large-step ring moves f0 by only +0.2% (record of crossings), and on the capacitors of commit a181063 the settled carrier reads 1.0297 at 0.6 Vpp and 1.0285 at 0.1 Vpp (section Carrier fit on an unsettled record), so the UGA's input capacitance carried most of the level dependence.
 
 **Slow_cold step carried by x1's island.** We ran copies of the ring deck of the sign-off run of commit 6c2cb6d (extracted cda2) to 80 us at typical and slow_cold with every plate of both sections saved, and applied the charge equations with each corner's own terms to the levels at each phase end. The plates sit at the nets the equations give to within 0.04 fC, and the UGA gains read 1.000038 and 1.000041 at slow_cold, so incomplete settling plays no part. Fed back into the equations as slopes, the island residuals move the slow_cold prediction from 9.155 kHz and Q = 5.54 to 8.78 kHz and 7.7, against the ring's 8.566 kHz and 7.07, and the typical one from 9.793 kHz and 5.53 to 9.85 kHz and 5.9, against 9.836 kHz and 5.60. What slow_cold adds lies on x1's island at both phase ends. It follows the change of x1 through the phase, +42 fF/V into PH1 and +31 fF/V into PH2 against -3 and -10 fF/V at typical, as if the island held about 40 fF less than the equations give, and these terms alone move the prediction to 8.82 kHz and Q = 6.96. x2's residual moves by only +16 to +20 fF/V. A slow_cold copy with charge kicks of 95 fC into x1 and x2 in six phases showed that x1's residual follows mainly its own change rather than x2's level, though with 0.3 fC of scatter, so its size is not pinned. Ammeters in the slow_cold copy put UGA1's input, x1's node-side dummies and the test gate within 3 fF of a node_step copy at slow_cold, whose static islands of x1 agree with the equations within 7 fF. The missing charge therefore lies in x1's node switches, whose channels form and empty every phase, or in the plates behind them, and we have not found the device. The same x1 residual appears with the schematic cda2 at slow_cold, so it does not come from the extraction. That copy's 250 us ring reads 5.413 kHz and Q = 3.958, because the capacitors are solved for the extraction's wiring. The solver needs x1's island as the switching filter sees it at slow_cold, read from a short ring copy like these rather than from a static step.
 
@@ -137,7 +139,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 ## CI time
 
-**CPU budget.** In the sign-off run of commit a181063 the whole CI run took 57 minutes, and the filter benches' run folders add up to 356 CPU minutes, the carrier's six runs 135 of them, so the item stands in signoff/pending. The sign-off run of commit fa1dd00 took 55 minutes and 322 CPU minutes. The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
+**CPU budget.** The sign-off run of commit 514c82a, with the 0.8 ms carrier records, took 158 minutes and 923 CPU minutes, the carrier's six runs 508 of them, on a machine that also ran five or six filter runs of our own through its first 95 minutes. In the sign-off run of commit a181063 the whole CI run took 57 minutes, and the filter benches' run folders add up to 356 CPU minutes, the carrier's six runs 135 of them, so the item stands in signoff/pending. The sign-off run of commit fa1dd00 took 55 minutes and 322 CPU minutes. The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
 
 **Matrix solver.** On a copy of the ring deck run to 40 us at typical on commit f11f47a, ngspice spent 98.5 s of its 117.5 s of analysis loading the devices, nearly all of it in the PSP model, and 14.1 s factoring and solving the matrix with Sparse 1.3, the solver the benches use. The same run with KLU had not reached its end after 5.4 minutes, so we kept Sparse 1.3.
 
