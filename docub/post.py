@@ -18,7 +18,7 @@ RUN_START = 21e-6
 SETTLE_START = 50e-6
 # The carrier gain is fitted from GAIN_START to the record's end, together with the decaying
 # start-up mode and the first harmonics, and again from GAIN_SHIFT later. At 0.6 Vpp the start-up
-# ring is no single mode, so earlier starts or shorter records read the gain up to 1% off.
+# ring is no single mode, so earlier starts or shorter records read the gain up to 3% off.
 GAIN_START = 250e-6
 GAIN_SHIFT = 100e-6
 GAIN_END = 0.8e-3

@@ -502,4 +502,3 @@ def test_testmode_reads_bench_names(tmp_path, monkeypatch, capsys):
     assert code == 0, output.err
     expected = run_post("testmode", CASES / "post").stdout
     assert output.out == expected
-

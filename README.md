@@ -56,7 +56,7 @@ Each line was fully off before the next one started to fall in single-bench runs
 
 The sign-off run of commit 514c82a in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the UGA's current switches and summing stage sized for the one-state offset, the compensation zero in series with its Miller capacitors, the capacitors solved again for that UGA and the two remainders fitted to the ring on the extraction at typical, all as in commit a181063. Its carrier benches run to 0.8 ms and fit the gain from 250 us. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration ended SIGNOFF OPEN, since every row it missed stands in signoff/pending with these figures.
 
-At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vpp carrier reads 1.0297, inside its row, and the 0.1 Vpp carrier 1.0285, so the filter hardly compresses. Moving the fit's start by 100 us moves these gains by 0.031% and 0.002%, and by at most 0.115% at any corner. In the second and third mismatch samples at slow_cold they move by 0.34% and 0.50%, which the project row does not judge, so those two gains are not yet settled to 0.2%. The target gain stays at 1.0589, above the 1.0158 that docub.calibrate gives from these figures, since the capacitors solved for 1.0158 read 0.9762 at typical and stopped the carrier at slow_cold in the supply ramp (record of design failures, section Target gain from the settled carrier). At fast_hot the ring reads 10.528 kHz and Q = 4.917, and at slow_cold 9.120 kHz and Q = 5.878. Every filter run ended at every corner.
+At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vpp carrier reads 1.0297, inside its row, and the 0.1 Vpp carrier 1.0285, so the filter hardly compresses. Moving the fit's start by 100 us moves these gains by 0.031% and 0.002%, and by at most 0.115% at any corner. In the second and third mismatch samples at slow_cold they move by 0.34% and 0.50%, which the project row does not judge, so those two gains are not yet settled to 0.2%. The target gain stays at 1.0589, above the 1.0158 that docub.calibrate gives from these figures, since the capacitors solved for 1.0158, in single-bench runs on their extracted cda2, read 0.9762 at typical and stopped the carrier at slow_cold in the supply ramp (record of design failures, section Target gain from the settled carrier). At fast_hot the ring reads 10.528 kHz and Q = 4.917, and at slow_cold 9.120 kHz and Q = 5.878. Every filter run ended at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
