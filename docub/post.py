@@ -22,6 +22,10 @@ SETTLE_START = 50e-6
 GAIN_START = 250e-6
 GAIN_SHIFT = 100e-6
 GAIN_END = 0.8e-3
+# At 0.1 Vpp the start-up ring is a single mode of the filter, and a fit from 100 us to 0.5 ms
+# read within 0.06% of the one from 250 us to 0.8 ms in the sign-off run of commit 514c82a.
+SMALL_GAIN_START = 100e-6
+SMALL_GAIN_END = 0.5e-3
 POLE_START = (0.969561, 0.313040)
 # The regression needs no steady state, only one carrier period of samples from the
 # running filter, which takes x1 over its whole swing.
@@ -128,13 +132,21 @@ def settled_window(data, edges):
 
 
 def carrier():
+    return carrier_figures(GAIN_START, GAIN_END)
+
+
+def carrier_small():
+    return carrier_figures(SMALL_GAIN_START, SMALL_GAIN_END)
+
+
+def carrier_figures(gain_start, gain_end):
     data = load("carrier", "v(ph1)", "v(src)", "v(vout)", "v(vcm)", "v(o2)")
     time = data.time
     start, edges = settled_window(data, clock_edges(data))
-    if time[-1] < GAIN_END - waves.SAMPLE_LEAD:
-        raise PostError(f"run ends at {time[-1] * 1e6:.4g} us, before the {GAIN_END * 1e6:g} us that the carrier fit needs")
+    if time[-1] < gain_end - waves.SAMPLE_LEAD:
+        raise PostError(f"run ends at {time[-1] * 1e6:.4g} us, before the {gain_end * 1e6:g} us that the carrier fit needs")
 
-    fitted = edges[edges - waves.SAMPLE_LEAD >= GAIN_START]
+    fitted = edges[edges - waves.SAMPLE_LEAD >= gain_start]
     source = waves.sample_before(time, data["v(src)"], fitted)
     output = waves.sample_before(time, data["v(vout)"], fitted)
     shift = round(GAIN_SHIFT * SAMPLE_RATE)
@@ -335,7 +347,7 @@ def settle_figures(name, pairs):
     return figures
 
 
-BENCHES = {"ring": ring, "ring_large": ring_large, "carrier": carrier, "thd": thd,
+BENCHES = {"ring": ring, "ring_large": ring_large, "carrier": carrier, "carrier_small": carrier_small, "thd": thd,
            "testmode": testmode, "settle": settle, "core_settle": core_settle}
 
 

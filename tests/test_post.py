@@ -217,6 +217,26 @@ def test_carrier_figures():
     assert found["o2_max"] == pytest.approx(0.85, abs=1e-6)
 
 
+def test_carrier_small_figures():
+    found = dict(figures(run_post("carrier_small", CASES / "post")))
+    assert found["gain"] == pytest.approx(0.97, abs=1e-6)
+    assert found["gain_shift_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_carrier_small_fits_a_half_millisecond_record(tmp_path, monkeypatch, capsys):
+    data = waves.read(CASES / "post" / "carrier.txt")
+    keep = data.time < 0.52e-3
+    write_waves(tmp_path / "carrier.txt", data.names, [data[name][keep] for name in data.names])
+    code, output = call_post("carrier_small", tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    found = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(found["gain"]) == pytest.approx(0.97, abs=1e-6)
+
+    code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "carrier fit needs" in output.err
+
+
 def test_thd_figures():
     found = dict(figures(run_post("thd", CASES / "post")))
     assert found["thd_dbc"] == pytest.approx(20 * np.log10(np.hypot(1e-3, 5e-4)), abs=1e-4)
@@ -455,13 +475,14 @@ def test_testmode_level_starting_on_the_step(tmp_path, monkeypatch, capsys):
     assert_edited_testmode_reads_the_same(edit, tmp_path, monkeypatch, capsys)
 
 
-@pytest.mark.parametrize("end, message", [(0.3e-3, "before three carrier periods"),
-                                          (0.7e-3, "carrier fit needs")])
-def test_short_carrier_run_fails(end, message, tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("bench, end, message", [("carrier", 0.3e-3, "before three carrier periods"),
+                                                 ("carrier", 0.7e-3, "carrier fit needs"),
+                                                 ("carrier_small", 0.45e-3, "carrier fit needs")])
+def test_short_carrier_run_fails(bench, end, message, tmp_path, monkeypatch, capsys):
     data = waves.read(CASES / "post" / "carrier.txt")
     keep = data.time < end
     write_waves(tmp_path / "carrier.txt", data.names, [data[name][keep] for name in data.names])
-    code, output = call_post("carrier", tmp_path, monkeypatch, capsys)
+    code, output = call_post(bench, tmp_path, monkeypatch, capsys)
     assert code != 0
     assert output.out == ""
     assert message in output.err
