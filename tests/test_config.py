@@ -3,7 +3,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-CONFIG = tomllib.loads(Path("signoff/docub.toml").read_text())
+SHARED = "signoff/common/filter.toml"
+CONFIG = tomllib.loads(Path(SHARED).read_text())
 
 
 def kit_cells(path):
@@ -52,3 +53,9 @@ def test_filter_benches_may_run_an_hour():
     minutes = {bench["name"]: bench.get("minutes", 30) for bench in CONFIG["bench"]}
     for name in ("carrier", "ring", "testmode", "thd"):
         assert minutes[name] >= 60, name
+
+
+def test_both_filter_configurations_take_the_shared_cells_and_benches():
+    for name in ("docub", "mismatch"):
+        include = tomllib.loads(Path(f"signoff/{name}.toml").read_text())["include"]
+        assert SHARED in ([include] if isinstance(include, str) else include), name

@@ -88,7 +88,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Step landing on the PH2 edge.** With the test control in Icarus the carrier at slow_cold ran to its end, but the ring at slow_cold still stopped at 148.5 us, on the first corner of a PH2 rising edge. Its steps had grown from 0.02 ns, where the PH1 signal line opened at 148.341 us, to 36 ns, and the step that landed on the edge was the last one accepted. PH2 has risen by only 68 mV at the edge's first corner and no gate switches there, so we take the state left by that long trapezoidal step to be the trouble rather than an event on the edge. The same run to 148.6 us with a breakpoint 10 ns or 40 ns before each phase start passed the edge, for 479 and 492 s of CPU against 464 s to the stop. The filter rig then placed a breakpoint 10 ns before each phase starts, and 3 ns before the chopper flips at each of the three corners (33.5, 43.7 and 58.4 ns after PH2 falls in the edges bench), where the earlier testmode runs at typical and slow_cold had stopped. With them the ring at slow_cold ran to its end (8.939 kHz and Q = 5.810), and so did the testmode runs at slow_cold and fast_hot, which had stopped at 155.86 and 243.5 us. The carrier at typical, which had run to its end without them, then stopped at 285.844 us, 41.8 ns after PH2 fell. In the running filter at typical the chopper flips 41.7 to 43.8 ns after PH2 falls, and after the breakpoint 2 ns earlier the step had grown from 0.35 to 0.76 ns when it reached the flip. With corners every 0.5 ns through a window around the flip at each corner (30 to 35, 39.5 to 45 and 52 to 59.5 ns after PH2 falls), as on the clock edges, the carrier at typical ran to its end (0.9810, 1233 s of CPU against 1175 s without any breakpoint). The THD run at slow_cold then stopped at 153.335 us, 33.3 ns after PH1 fell. Its step had grown from 0.04 ns, where the node line opened at 20 ns, to 2.9 ns, and the next step would have spanned the signal line's opening at 39 ns. The rig now also puts corners every 0.5 ns through a window around each signal line's opening at each corner (21.5 to 24, 28 to 30.5 and 37.5 to 40 ns after either phase falls). The node lines stopped no run until the ring at slow_cold on the capacitors of commit 9b7a5d4, whose step failed 16 ns after PH2 fell, the step before the node line opens at about 20 ns. The rig now also puts corners every 0.5 ns around each node line's opening (11.5 to 12.5, 14.5 to 15.5 and 19.5 to 21 ns after either phase falls), and with them that ring ran to its end (9.120 kHz and Q = 5.878). With these windows the THD and carrier runs at slow_cold ran to their ends (1235 and 1187 s of CPU). The other filter runs were last made with the earlier breakpoints and have not been repeated with the windows. The supply ramp keeps its corner every 10 ns.
 
-**Carrier fit on an unsettled record.** The carrier post fitted the fundamental together with a free decaying mode on the samples from 50 to 360 us. On the capacitors of commit a181063 we ran the carrier at typical to 1.0 ms. Its first 360 us read 1.0125 with that fit, while the mode and the first three harmonics fitted from 250 or 350 us to any end from 0.72 to 1.0 ms read 1.0260 to 1.0300, and the mode held at the ring's pole (9.842 kHz, Q = 5.376) read 1.0276 to 1.0284 from any start up to 450 us to ends of 0.72 and 0.86 ms. At 0.6 Vpp the start-up ring is no single mode, since its pole moves with level, so fits that start earlier or end before 0.7 ms read the gain up to 3% off. A synthetic record with the ring beside the carrier and a second harmonic at -42 dBc shows that a fit without the harmonics also pulls the mode (tests/test_measure.py). The 0.1 Vpp carrier settles sooner and reads 1.0274 to 1.0289 for any fit from 50 to 250 us that ends after 0.5 ms. Both carrier records now run to 0.8 ms, the gain is fitted from 250 us with the mode and the first three harmonics, and the post prints how far the gain moves when the fit starts 100 us later, which a project row holds to 0.2%. On 1.0 ms runs cut to 0.8 ms this reads 1.0297 (a shift of 0.03%) at typical, 0.7945 (0.06%) at slow_cold, 0.8230 (0.06%) in the first mismatch sample at slow_cold (0.7720 and 0.8545 with shifts of 0.34% and 0.50% in the other two, from the sign-off run of commit 514c82a), 0.7156 (0.12%) at fast_hot and 1.0285 (0.002%) at 0.1 Vpp. The longer records cost about 2.2 times the carrier's CPU time.
+**Carrier fit on an unsettled record.** The carrier post fitted the fundamental together with a free decaying mode on the samples from 50 to 360 us. On the capacitors of commit a181063 we ran the carrier at typical to 1.0 ms. Its first 360 us read 1.0125 with that fit, while the mode and the first three harmonics fitted from 250 or 350 us to any end from 0.72 to 1.0 ms read 1.0260 to 1.0300, and the mode held at the ring's pole (9.842 kHz, Q = 5.376) read 1.0276 to 1.0284 from any start up to 450 us to ends of 0.72 and 0.86 ms. At 0.6 Vpp the start-up ring is no single mode, since its pole moves with level, so fits that start earlier or end before 0.7 ms read the gain up to 3% off. A synthetic record with the ring beside the carrier and a second harmonic at -42 dBc shows that a fit without the harmonics also pulls the mode (tests/test_measure.py). The 0.1 Vpp carrier settles sooner and reads 1.0274 to 1.0289 for any fit from 50 to 250 us that ends after 0.5 ms. Both carrier records now run to 0.8 ms, the gain is fitted from 250 us with the mode and the first three harmonics, and the post prints how far the gain moves when the fit starts 100 us later, which a project row holds to 0.2%. On 1.0 ms runs cut to 0.8 ms this reads 1.0297 (a shift of 0.03%) at typical, 0.7945 (0.06%) at slow_cold, 0.8230 (0.06%) in the first mismatch sample at slow_cold (0.7720 and 0.8545 with shifts of 0.34% and 0.50% in the other two, from the sign-off run of commit 514c82a), 0.7156 (0.12%) at fast_hot and 1.0285 (0.002%) at 0.1 Vpp. The longer records cost about 2.2 times the carrier's CPU time. The fitted gain also moves with the record's end. On the typical run of commit 514c82a the fit from 250 us reads 1.0315, 1.0247 and 1.0297 with the record cut at 0.7, 0.75 and 0.8 ms, while the shift stays at 0.13% or less, so the settled figure holds to about 0.7% and not to the 0.2% of the shift row. The 0.1 Vpp record now ends at 0.5 ms, and its fit starts at 100 us. Cut to 0.5 ms, the 0.1 Vpp run of commit 514c82a reads 1.0279 with a shift of 0.02%, against 1.0285 on the whole record.
 
 **Target gain from the settled carrier.** The target gain of 1.0589 came from a compression of 0.944 on the capacitors of commit d01a30b. On the capacitors of commit a181063 the settled carrier at typical reads 1.0297 at 0.6 Vpp and 1.0285 at 0.1 Vpp, and the charge equations with remainders fitted to that ring give 1.0459 at 10 kHz, so docub.calibrate gives a target of 1.0158. We solved the capacitors with it and drew and extracted cda2 again. In single-bench runs the ring read 9.797 kHz and Q = 5.326 at typical, 9.079 kHz and 5.824 at slow_cold and 10.478 kHz and 4.870 at fast_hot, and the carrier 0.9762 at typical and 0.6996 at fast_hot, while the carrier at slow_cold stopped with 'timestep too small' at 0.41 us, in the supply ramp. A target of 1.03 read 0.9963 at typical, with the ring at 9.816 kHz and Q = 5.353. The lower target moves the typical carrier from 0.020 below the row's top to 0.026 above its floor, lowers both corners' carriers, which are still missed, and stops a run, so we left it out and kept 1.0589.
 
@@ -143,7 +143,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Matrix solver.** On a copy of the ring deck run to 40 us at typical on commit f11f47a, ngspice spent 98.5 s of its 117.5 s of analysis loading the devices, nearly all of it in the PSP model, and 14.1 s factoring and solving the matrix with Sparse 1.3, the solver the benches use. The same run with KLU had not reached its end after 5.4 minutes, so we kept Sparse 1.3.
 
-**Shorter carrier record.** The carrier at typical on commit f11f47a read a gain of 1.0585 from its 0.36 ms record. Fitted on the same run ending at 330 us, it read 1.0798, and ending between 260 and 300 us, with two carrier periods, 0.970 to 1.289, while vout_min and o2_max moved by up to 80 mV. The pole at 10.72 kHz and Q = 7.7 sits close to the carrier and decays over about 230 us, so a shorter fit cannot tell the start-up mode from the carrier, and the THD record keeps its 0.36 ms. The two carrier records have since grown to 0.8 ms (section Whole filter, Carrier fit on an unsettled record).
+**Shorter carrier record.** The carrier at typical on commit f11f47a read a gain of 1.0585 from its 0.36 ms record. Fitted on the same run ending at 330 us, it read 1.0798, and ending between 260 and 300 us, with two carrier periods, 0.970 to 1.289, while vout_min and o2_max moved by up to 80 mV. The pole at 10.72 kHz and Q = 7.7 sits close to the carrier and decays over about 230 us, so a shorter fit cannot tell the start-up mode from the carrier, and the THD record keeps its 0.36 ms. The two carrier records have since grown to 0.8 ms (section Whole filter, Carrier fit on an unsettled record). On the 0.6 Vpp records of the sign-off run of commit 514c82a cut to 0.5 ms, the fit from 100 us read the gain up to 1.6% from the whole record's figure at the corners and in the first two mismatch samples. Neither a second free mode, a drift term beside the mode, nor the mode held at the ring's pole (9.842, 9.120 and 10.528 kHz) brought every one of them within 0.5%, and with the held pole fast_hot read 3.7% high. Cut to 0.7 ms, the fit from 200 us read the third mismatch sample 4.2% high. So the 0.6 Vpp record keeps its 0.8 ms. A looser reltol only for the start-up does not work in ngspice 45 either. A carrier run at typical set to reltol = 1e-3 with `option` at a `stop` at 30 us and back to 1e-4 before `resume` took 173 s to 60 us, 99 s of it after the stop, against 166 s at 1e-3 throughout and 252 s at 1e-4 throughout, so the paused transient kept its first tolerance.
 
 **Shorter ring record.** Cut from 250 us to 200 us, the ring at typical on commit f11f47a moved f0 by 0.0002 kHz and Q by 0.078, inside a tenth of their windows. At slow_cold, where Q is 10.9, the same cut moved Q by 0.33, and a cut to 230 us already by 0.16, so the ring keeps its 0.25 ms and its post now refuses fewer than 37 samples after the step.
 
