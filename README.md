@@ -54,9 +54,9 @@ Each line was fully off before the next one started to fall in single-bench runs
 
 ## Results
 
-The sign-off run of commit 514c82a in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the UGA's current switches and summing stage sized for the one-state offset, the compensation zero in series with its Miller capacitors, the capacitors solved again for that UGA and the two remainders fitted to the ring on the extraction at typical, all as in commit a181063. Its carrier benches run to 0.8 ms and fit the gain from 250 us. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration ended SIGNOFF OPEN, since every row it missed stands in signoff/pending with these figures.
+The sign-off run of commit f86e17c in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the UGA's current switches and summing stage sized for the one-state offset, the compensation zero in series with its Miller capacitors, the capacitors solved again for that UGA and the two remainders fitted to the ring on the extraction at typical, all as in commit a181063. The 0.6 Vpp carrier runs to 0.8 ms with its gain fitted from 250 us, and the 0.1 Vpp carrier to 0.5 ms with its fit from 100 us. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration and that of its mismatch samples ended SIGNOFF OPEN, since every row they missed stands in signoff/pending with these figures.
 
-At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vpp carrier reads 1.0297, inside its row, and the 0.1 Vpp carrier 1.0285, so the filter hardly compresses. Moving the fit's start by 100 us moves these gains by 0.031% and 0.002%, and by at most 0.115% at any corner. In the second and third mismatch samples at slow_cold they move by 0.34% and 0.50%, which the project row does not judge, so those two gains are not yet settled to 0.2%. The target gain stays at 1.0589, above the 1.0158 that docub.calibrate gives from these figures, since the capacitors solved for 1.0158, in single-bench runs on their extracted cda2, read 0.9762 at typical and stopped the carrier at slow_cold in the supply ramp (record of design failures, section Target gain from the settled carrier). At fast_hot the ring reads 10.528 kHz and Q = 4.917, and at slow_cold 9.120 kHz and Q = 5.878. Every filter run ended at every corner.
+At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vpp carrier reads 1.0297, inside its row, and the 0.1 Vpp carrier 1.0279, so the filter hardly compresses. Moving the fit's start by 100 us moves these gains by 0.031% and 0.019%, and by at most 0.115% at any corner. In the second and third mismatch samples at slow_cold they move by 0.34% and 0.50%, which the project row does not judge, so those two gains are not yet settled to 0.2%. The target gain stays at 1.0589, above the 1.0158 that docub.calibrate gives from these figures, since the capacitors solved for 1.0158, in single-bench runs on their extracted cda2, read 0.9762 at typical and stopped the carrier at slow_cold in the supply ramp (record of design failures, section Target gain from the settled carrier). At fast_hot the ring reads 10.528 kHz and Q = 4.917, and at slow_cold 9.120 kHz and Q = 5.878. Every filter run ended at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -76,34 +76,35 @@ At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vp
 | o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.2245 and 0.8244 | slow_cold, 3 samples | met, extracted cda2 |
 | carrier gain under mismatch | 0.89 to 1.12 V/V | 0.7720 | slow_cold, 3 samples | missed, extracted cda2 |
 | THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -44.86 | typical | missed, extracted cda2 |
-| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0285 | typical | met, extracted cda2 |
+| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0279 | typical | met, extracted cda2 |
 | spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 11.44 | typical | missed, extracted cda2 |
 | spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 5.17 | typical | missed, extracted cda2 |
 | change of the 0.6 Vpp carrier gain when its fit starts 100 us later (project row) | at most 0.2 % | 0.115 | fast_hot | met, extracted cda2 |
-| change of the 0.1 Vpp carrier gain when its fit starts 100 us later (project row) | at most 0.2 % | 0.002 | typical | met, extracted cda2 |
+| change of the 0.1 Vpp carrier gain when its fit starts 100 us later (project row) | at most 0.2 % | 0.019 | typical | met, extracted cda2 |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 5.61 | typical | met on the schematic |
 
 The sign-off table of the tool says 'schematic' for every row, since section 1 and the other blocks have no layout. The rows marked extracted above ran with cda2's extraction. The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured.
 
 ### CPU time
 
-Each bench's time in the sign-off run of commit 514c82a, taken from the file times of its run folders (one ngspice thread a run, eight runs at a time). The machine also ran five or six filter runs of its own through the first 95 minutes of that run, so the times of the benches that ran then are longer than they would be alone. The carrier's six runs are the three corners and the three mismatch samples at slow_cold.
+Each bench's time in the sign-off run of commit f86e17c, taken from the file times of its run folders (one ngspice thread a run). CI runs the core's, the filter's and the mismatch samples' configurations side by side, each with eight runs at a time, so up to twelve runs shared the eight cores and a run's minutes are longer than it would take alone. The carrier's three runs in the filter's configuration are its corners, and the three in the mismatch configuration are the samples at slow_cold.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| bias_start | 3 | 0.6 | 0.2 |
-| carrier | 6 | 507.6 | 95.7 |
-| carrier_small | 1 | 78.8 | 78.8 |
-| ring | 3 | 96.1 | 32.4 |
-| switch_charge | 3 | 47.6 | 25.6 |
-| testmode | 3 | 68.8 | 23.6 |
-| thd | 1 | 42.2 | 42.2 |
-| uga_cin | 3 | 0.6 | 0.2 |
-| uga_dc | 800 | 68.0 | 0.2 |
-| uga_loop | 3 | 3.0 | 1.5 |
-| uga_settle | 1 | 9.9 | 9.9 |
+| bias_start | 3 | 0.5 | 0.2 |
+| carrier | 3 | 283.8 | 95.7 |
+| carrier (mismatch) | 3 | 283.3 | 94.8 |
+| carrier_small | 1 | 57.3 | 57.3 |
+| ring | 3 | 84.3 | 28.5 |
+| switch_charge | 3 | 88.3 | 35.5 |
+| testmode | 3 | 69.1 | 23.4 |
+| thd | 1 | 46.1 | 46.1 |
+| uga_cin | 3 | 0.7 | 0.3 |
+| uga_dc | 800 | 65.8 | 0.2 |
+| uga_loop | 3 | 3.3 | 1.4 |
+| uga_settle | 1 | 10.8 | 10.8 |
 
-The whole CI run took 158 minutes, and the filter benches' run folders add up to 923 CPU minutes, against an aim of 30 minutes and 200 CPU minutes, so it stands in signoff/pending. The sign-off run of commit a181063, with 0.36 ms carrier records and no other load, took 57 minutes and 356 CPU minutes. The sign-off run of commit 6c2cb6d, on the old UGA input and capacitors, took 68 minutes and 405 CPU minutes of user time. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
+The whole CI run took 100 minutes and 747 CPU minutes of user time, and the run folders add up to 993.3 minutes, against an aim of 30 minutes and 200 CPU minutes, so it stands in signoff/pending. The sign-off run of commit 514c82a, with the mismatch samples among the filter's rows, took 158 minutes on a shared machine, and its CI run did not end within two hours (record of design failures, section CI time). The sign-off run of commit a181063, with 0.36 ms carrier records, took 57 minutes and 356 CPU minutes. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
 
 ## Getting started
 
@@ -120,7 +121,7 @@ The tests:
 
 ## Sign-off
 
-The project needs `signoff`, the tested sign-off command installed on this machine (`signoff help`). It judges every row of the specification in `signoff/docub.toml`, which includes the locked limits `signoff/docub.limits.toml` unchanged. Only a last line of SIGNOFF PASS is signed off. Every row not met yet, and every part of the specification not built yet, stands in `signoff/pending` with its reason, which CI prints.
+The project needs `signoff`, the tested sign-off command installed on this machine (`signoff help`). It judges every row of the specification in `signoff/docub.toml`, which includes the locked limits `signoff/docub.limits.toml` unchanged. Only a last line of SIGNOFF PASS is signed off. Every row not met yet, and every part of the specification not built yet, stands in `signoff/pending` with its reason, which CI prints. The five rows on the running filter's mismatch samples are in a configuration of their own, `signoff/mismatch.toml`, and both filter configurations take the simulator settings, cells and benches from `signoff/common/filter.toml`. signoff starts the runs in the order of the rows, the locked ones first, so among the filter's rows the 0.8 ms samples started behind the test-mode and THD runs and ended last. CI runs the configurations side by side.
 
 ## Drawn core
 

@@ -139,7 +139,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 ## CI time
 
-**CPU budget.** The sign-off run of commit 514c82a, with the 0.8 ms carrier records, took 158 minutes and 923 CPU minutes, the carrier's six runs 508 of them, on a machine that also ran five or six filter runs of our own through its first 95 minutes. In the sign-off run of commit a181063 the whole CI run took 57 minutes, and the filter benches' run folders add up to 356 CPU minutes, the carrier's six runs 135 of them, so the item stands in signoff/pending. The sign-off run of commit fa1dd00 took 55 minutes and 322 CPU minutes. The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
+**CPU budget.** With the 0.8 ms carrier records, the sign-off run of commit 514c82a took 158 minutes and 923 CPU minutes on a machine that also ran five or six filter runs of ours through its first 95 minutes, and the CI run of that commit, on a machine of its own, did not end within its two hours. signoff starts the runs in the order of the rows, the locked ones first. In that run the carrier's three mismatch samples, then the last project rows, started after the switch_charge, 0.1 Vpp carrier and uga_cin runs. With the rows of the longest runs first among the project rows (commit 4b3fca9) they still started 30 and 40 minutes after the first filter run, behind the test-mode and THD runs. Twice as many simulations as cores (commit 91161f4) started them at once, but that run took 109 minutes and 757 CPU minutes of user time, since a run costs more CPU time while two share a core. By top's count near their ends its 0.8 ms carrier runs took about 68 to 74 CPU minutes each, where at eight runs a time the longest 0.36 ms carrier run of commit a181063 took 24 minutes. The mismatch samples now have a sign-off configuration of their own, which CI runs beside the filter's and the core's, each with as many simulations at a time as the machine has cores. The sign-off run of commit f86e17c took 100 minutes and 747 CPU minutes of user time. In the sign-off run of commit a181063 the whole CI run took 57 minutes, and the filter benches' run folders add up to 356 CPU minutes, the carrier's six runs 135 of them, so the item stands in signoff/pending. The sign-off run of commit fa1dd00 took 55 minutes and 322 CPU minutes. The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
 
 **Matrix solver.** On a copy of the ring deck run to 40 us at typical on commit f11f47a, ngspice spent 98.5 s of its 117.5 s of analysis loading the devices, nearly all of it in the PSP model, and 14.1 s factoring and solving the matrix with Sparse 1.3, the solver the benches use. The same run with KLU had not reached its end after 5.4 minutes, so we kept Sparse 1.3.
 
