@@ -59,3 +59,14 @@ def test_both_filter_configurations_take_the_shared_cells_and_benches():
     for name in ("docub", "mismatch"):
         include = tomllib.loads(Path(f"signoff/{name}.toml").read_text())["include"]
         assert SHARED in ([include] if isinstance(include, str) else include), name
+
+
+def test_mismatch_corner_is_the_locked_one():
+    """The mismatch configuration holds a copy of the locked slow_cold corner, which must not drift."""
+    locked = tomllib.loads(Path("signoff/docub.limits.toml").read_text())
+    mismatch = tomllib.loads(Path("signoff/mismatch.toml").read_text())
+    corners = {corner["name"]: corner for corner in locked["corner"]}
+    assert [corner["name"] for corner in mismatch["corner"]] == ["slow_cold"]
+    assert mismatch["corner"][0] == corners["slow_cold"]
+    for key in ("kind", "kit", "models"):
+        assert mismatch[key] == locked[key], key
