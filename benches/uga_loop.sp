@@ -1,4 +1,6 @@
 UGA and VCM buffer loop gain, Middlebrook injection at each output
+.include ../spice/cda1.sp
+.include ../spice/wires.sp
 .param vdd=1.2
 .param middle={vdd/2}
 
@@ -183,6 +185,46 @@ xtmux_h testin_h testout_h vcm x1_h inn_h o1_h inn2_h mid vdd vss test2_b_h vss 
 ctester_h testout_h 0 10p
 rtester_h testout_h 0 1meg
 
+* UGA2 in its section with the filter's loads. Its loop opens between its output devices with
+* their Miller capacitors and the rest of o2, as in the loops above. The phase lines hold one
+* phase, and the islands x1 and x2 take their operating point through 1 Tohm.
+.subckt section_loop amp o2 p1 p1_b p1n p1n_b p1e p1e_b p2 p2_b p2n p2n_b p2e p2e_b pb ch ch_b mid vdd vss
+xbias ib_uga1 ib_uga2 ib_vcm vcm_raw vdd vss bias
+xvcm vcm_raw vcm ib_vcm vdd vss vcmbuf
+xcda1 vin x1 inn1 vout o2 vcm p1 p1_b p1n p1n_b p1e p1e_b p2 p2_b p2n p2n_b p2e p2e_b pb ch ch_b ib_uga1 vdd vss cda1
+xcda2 vout x2 inn2 o2 vin vcm testin test2 test2_b p1 p1_b p1n p1n_b p1e p1e_b p2 p2_b p2n p2n_b p2e p2e_b pb ch ch_b ib_uga2 vdd vss amp cda2_open
+xtmux testin testout vcm x1 inn1 vout inn2 o2 vss vss test2_b vss vdd vss tmux
+rx1 mid x1 1t
+rx2 mid x2 1t
+rvin mid vin 1k
+rtestin mid testin 1k
+cvout vout vss 2p
+ctestout testout vss 10p
+rtestout testout vss 1meg
+.ends section_loop
+
+* UGA2 in its section, PH1 then PH2, each with the chopper low and high
+xi amp_i load_i vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 vdd mid vdd vss section_loop
+viy amp_i out_i 0
+viinj out_i net_i dc 0 ac 1
+iiinj 0 net_i dc 0 ac 0
+vix net_i load_i 0
+xj amp_j load_j vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd vdd 0 mid vdd vss section_loop
+vjy amp_j out_j 0
+vjinj out_j net_j dc 0 ac 1
+ijinj 0 net_j dc 0 ac 0
+vjx net_j load_j 0
+xk amp_k load_k 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 vdd mid vdd vss section_loop
+vky amp_k out_k 0
+vkinj out_k net_k dc 0 ac 1
+ikinj 0 net_k dc 0 ac 0
+vkx net_k load_k 0
+xl amp_l load_l 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 vdd vdd 0 mid vdd vss section_loop
+vly amp_l out_l 0
+vlinj out_l net_l dc 0 ac 1
+ilinj 0 net_l dc 0 ac 0
+vlx net_l load_l 0
+
 .control
 set num_threads=1
 ac dec 20 10 10meg
@@ -194,6 +236,10 @@ let tv_e = -v(out_e)/v(net_e)
 let tv_f = -v(out_f)/v(net_f)
 let tv_g = -v(out_g)/v(net_g)
 let tv_h = -v(out_h)/v(net_h)
+let tv_i = -v(out_i)/v(net_i)
+let tv_j = -v(out_j)/v(net_j)
+let tv_k = -v(out_k)/v(net_k)
+let tv_l = -v(out_l)/v(net_l)
 
 * current injection
 alter vainj ac=0
@@ -204,6 +250,10 @@ alter veinj ac=0
 alter vfinj ac=0
 alter vginj ac=0
 alter vhinj ac=0
+alter viinj ac=0
+alter vjinj ac=0
+alter vkinj ac=0
+alter vlinj ac=0
 alter iainj ac=1
 alter ibinj ac=1
 alter icinj ac=1
@@ -212,10 +262,14 @@ alter ieinj ac=1
 alter ifinj ac=1
 alter iginj ac=1
 alter ihinj ac=1
+alter iiinj ac=1
+alter ijinj ac=1
+alter ikinj ac=1
+alter ilinj ac=1
 ac dec 20 10 10meg
 
 * Middlebrook's combination, one loop at a time
-foreach loop a b c d e f g h
+foreach loop a b c d e f g h i j k l
   let tv = ac1.tv_{$loop}
   let ti = -i(v{$loop}y)/i(v{$loop}x)
   let t = (tv*ti - 1)/(tv + ti + 2)
