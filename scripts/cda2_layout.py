@@ -207,12 +207,16 @@ def draw_tap(drawing, kind, net, x, row):
 
 
 def draw_row(drawing, devices, row, kind):
-    """One row of MOS devices, PMOS wells grouped by bulk net, with taps within reach of each device."""
-    groups = defaultdict(list)
+    """One row of MOS devices in their order, a well for each run of one bulk net, with taps within
+    reach of each device."""
+    runs = []
     for device in devices:
-        groups[device["nets"][3]].append(device)
+        if runs and runs[-1][0] == device["nets"][3]:
+            runs[-1][1].append(device)
+        else:
+            runs.append((device["nets"][3], [device]))
     x, top = 0.0, 1.0
-    for bulk, members in groups.items():
+    for bulk, members in runs:
         start = x
         tap = "ntap1" if kind == "pmos" else "ptap1"
         x = draw_tap(drawing, tap, bulk, x, row) + 0.8
@@ -339,10 +343,26 @@ BRIDGE = 0.82
 NET_GAP = 2.2
 
 # Below the switch rows the input node and the top plates come first, so that their Metal2 drops
-# are short and cross no other track, with steady nets between them. The output's track there runs
-# to the spine beside UGA2's inner nets, and is spaced too.
+# are short and cross no other track, with steady nets between them.
 SWITCH_ORDER = ("x2", "vss", "cs2_top", "vdd", "c4_top", "vcm", "t2")
-SWITCH_SPACED = SENSITIVE | {"o2"}
+
+# The output's tracks run to the spine beside the inputs and the clocks, and are spaced in every
+# channel too, which took about 30 fF from it.
+SPACED = SENSITIVE | {"o2"}
+
+# UGA2's devices by row, each from left to right, with the section's other switches at the bar.
+# Its bias stands above its signal path, which runs from the output stage on the left to the input
+# pairs at the spine, so that devices on one inner net stand side by side or one above the other.
+# The devices on ib stand nearest the spine, since ib's tracks run to it.
+UGA_ROWS = [
+    ("pmos", "xpabr xpoutr xpvp xpcp | xpabn xpcn xpvn xpnref xpref"),
+    ("nmos", "xnoutr xnabr xnabp xnvp xncp | xncn xnvn xnref"),
+    ("pmos", "xpouta xpoutb xpoutc xpoutd xswpc xswpb xzp xpab xpfl xswpa xswpd xpda xp1 xp2 xpdb"
+             " xpcasa xpcasb xcp1 xcp4 xptopa xptopb xptail"),
+    ("nmos", "xnouta xzn xnab xswnc xswnb xswna xswnd xswng xswnf xswne xswnh xncasa xnbota xnbotb xncasb"
+             " xnda xn1 xntail xn2 xndb xcn1 xcn4"),
+]
+UGA = "xuga_"
 
 
 def track_order(net):
@@ -463,18 +483,6 @@ def bottom_groups(placed, columns, rows):
     return groups
 
 
-def split_rows(members, width):
-    rows, current, used = [], [], 0.0
-    for device in members:
-        span = device["ng"] * (device["l"] * 1e6 + 0.6) + 1.6
-        if current and used + span > width:
-            rows.append(current)
-            current, used = [], 0.0
-        current.append(device)
-        used += span
-    return rows + [current] if current else rows
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--request", help="write the PCells that the layout needs as JSON")
@@ -538,19 +546,25 @@ def main():
                          [(i + 0.5) * own_pitch for i in range(len(others))], None))
     width = max(centers[-1] + pitch / 2, len(others) * own_pitch if others else 0.0)
 
-    # Device rows, PMOS above NMOS, about as wide as the array. Every terminal drops on Metal2 to
-    # its net's Metal3 track in the channel below its row, and every track runs right to its net's
-    # Metal4 line in the spine. The switches of the top plates and the devices on x2 stand in a
-    # PMOS and an NMOS row of their own, centred right above the array, in the order of their
-    # top plates' columns.
+    # Device rows as in UGA_ROWS, flush with the array's right edge. Every terminal drops on Metal2
+    # to its net's Metal3 track in the channel below its row, and the tracks of nets that leave the
+    # device rows run right to the net's Metal4 line in the spine. The switches of the top plates
+    # and the devices on x2 stand in a PMOS and an NMOS row of their own, centred right above the
+    # array, in the order of their top plates' columns.
     first_drop = {}
     for column, net in enumerate(column_nets):
         first_drop.setdefault(net, column)
+    named = {d["name"]: d for d in mos}
     rows = []
-    for kind in ("pmos", "nmos"):
-        members = sorted((d for d in mos if d["kind"] == kind and not SENSITIVE & set(d["nets"][:3])),
-                         key=lambda d: (d["nets"][3], d["name"]))
-        rows += [(kind, part, False) for part in split_rows(members, width - 10.0)]
+    for kind, names in UGA_ROWS:
+        switches = sorted((d for d in mos if d["kind"] == kind and not d["name"].startswith(UGA)
+                           and not SENSITIVE & set(d["nets"][:3])), key=lambda d: d["name"])
+        before, bar, after = names.partition("|")
+        part = [named[UGA + name] for name in before.split()] + (switches if bar else [])
+        rows.append((kind, part + [named[UGA + name] for name in after.split()], False))
+    drawn = {d["name"] for _, part, _ in rows for d in part}
+    if missing := sorted(d["name"] for d in mos if d["name"] not in drawn and not SENSITIVE & set(d["nets"][:3])):
+        raise SystemExit(f"devices in no row: {missing}")
     for kind in ("pmos", "nmos"):
         def order(device):
             touched = [first_drop[net] for net in device["nets"][:3] if net in TOP_PLATES]
@@ -571,11 +585,11 @@ def main():
             drawing.box(NWELL, x0, -WELL_MARGIN, x1, well_top)
         drawing.cell = outer
         y_row = snap(y_top - height)
-        x_row = snap(middle - x_end / 2) if centred else 0.0
+        x_row = snap(middle - x_end / 2) if centred else snap(max(width - x_end, 0.0))
         drawing.cell.add(gdstk.Reference(row_cell, (x_row, y_row)))
         drawing.columns[first:] = [(r, net, x + x_row, y + y_row) for r, net, x, y in drawing.columns[first:]]
         slots, count = channel_slots({net for _, net, _, _ in drawing.columns[first:]} | {"vdd", "vss", "vcm"},
-                                     *((SWITCH_ORDER, SWITCH_SPACED) if centred else ()))
+                                     SWITCH_ORDER if centred else (), SPACED)
         shields += [(row, net, min(x for _, _, x, _ in drawing.columns[first:])) for net in ("vdd", "vss", "vcm")]
         channel_top = y_row - 1.0
         channels[row] = {net: snap(channel_top - TRACK * (i + 1)) for net, i in slots.items()}
@@ -719,13 +733,43 @@ def main():
                 if b - a < TRACK:
                     drawing.box(METAL[3], a, track - 0.145, b, track + 0.145)
 
-    # Other tracks to the spine, spine lines and port labels
+    # Nets that stay within the device rows keep off the spine. Their tracks span their pins, and a
+    # Metal4 riser near the pins joins their tracks in different rows.
     ports = subcircuits[TOP]["ports"]
-    order = sorted({net for tracks in channels.values() for net in tracks} - SENSITIVE, key=track_order)
+    device_rows = {row for row, (_, _, centred) in enumerate(rows) if not centred}
+    held = defaultdict(set)
+    for row, net in extent:
+        held[net].add(row)
+    local = {net for net, used in held.items() if used <= device_rows and net not in ports and net not in SENSITIVE}
+    risers = {}
+    for net in sorted(net for net in local if len(held[net]) > 1):
+        spans = [(min(extent[(row, net)]), max(extent[(row, net)])) for row in held[net]]
+        pads = [x for row in held[net] for x in extent[(row, net)]]
+        low, high = min(a for a, _ in spans), max(b for _, b in spans)
+        # clear of other risers and of the net's own pads, so that vias do not stack
+        free = [x for x in (snap(low + 0.05 * i) for i in range(int((high - low) / 0.05) + 1))
+                if all(abs(x - other) >= TRACK for other in [*risers.values(), *pads])]
+        risers[net] = min(free, key=lambda x: (sum(max(a - x, 0.0, x - b) for a, b in spans), abs(x - (low + high) / 2)))
+        for row in held[net]:
+            extent[(row, net)].append(risers[net])
+    for (row, net), xs in extent.items():
+        if net in local:
+            track = channels[row][net]
+            drawing.box(METAL[3], min(xs) - 0.145, track - 0.1, max(xs) + 0.145, track + 0.1)
+    for net, x in risers.items():
+        ys = [channels[row][net] for row in held[net]]
+        for y in ys:
+            drawing.square(METAL[3], x, y, 0.145)
+            drawing.square(VIA[3], x, y, 0.095)
+            drawing.box(METAL[4], x - 0.145, y - 0.26, x + 0.145, y + 0.26)
+        drawing.box(METAL[4], x - 0.1, min(ys), x + 0.1, max(ys))
+
+    # Other tracks to the spine, spine lines and port labels
+    order = sorted({net for tracks in channels.values() for net in tracks} - SENSITIVE - local, key=track_order)
     spine = {net: snap(right + 3.0 + TRACK * i) for i, net in enumerate(order)}
     reach = defaultdict(list)
     for (row, net), xs in extent.items():
-        if net in SENSITIVE:
+        if net in SENSITIVE or net in local:
             continue
         track = channels[row][net]
         drawing.box(METAL[3], min(xs) - 0.145, track - 0.1, spine[net], track + 0.1)

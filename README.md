@@ -125,7 +125,7 @@ The project needs `signoff`, the tested sign-off command installed on this machi
 
 ## Drawn core
 
-The second section, cda2, is drawn by `scripts/cda2_layout.py` from its netlists and the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, ntap1 and ptap1), so a new capacitor solve needs only `make layout`, which writes `build/layout/cda2.gds`. The transistors stand in rows above the MIM array, PMOS above NMOS, each row over a channel of Metal3 tracks, and every track runs right to its net's Metal4 line in a spine beside the array, where the ports are labelled.
+The second section, cda2, is drawn by `scripts/cda2_layout.py` from its netlists and the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, ntap1 and ptap1), so a new capacitor solve needs only `make layout`, which writes `build/layout/cda2.gds`. The transistors stand in rows above the MIM array, each row over a channel of Metal3 tracks. UGA2's devices take four rows of their own, its bias above its signal path, and the section's other switches stand in the two bias rows. Devices on one inner net of UGA2 stand side by side or one above the other, and a net that stays within these rows has tracks that span its pins alone, joined across rows by a Metal4 riser. Every other track runs right to its net's Metal4 line in a spine beside the array, where the ports are labelled.
 
 The top plates and the input node x2 keep off those long tracks, since their wiring capacitance does not follow the MIM between corners. Each top-plate net takes whole columns of the array: cs2_top the middle one, c4_top one on either side of it, and t2 (the tops of Co2, C5 and C6) three at each edge. Its plates are joined on TopMetal1 straight across the gaps, down each column and between neighbouring columns of one net, and columns of different nets stand 2.2 um further apart. The switches of the top plates and every device on x2, UGA2's input chopper among them, stand in a PMOS and an NMOS row of their own, centred right above the array. Below these two rows x2 and the top plates have the first tracks, short ones that span their pins alone, with a free track or a supply between them. Each run of a net's columns drops from there on Metal4 to a TopVia1 and a short TopMetal1 stub into its column nearest the centre. Bottom plates that follow one another down a column on one net are joined on Metal5, so only the lowest of each run has a tab to a track, Cs2's bottom plate, which floats once pb has opened, lies between UGA2's bias input and vss in the spine, and vcm parts C6's bottom plate from UGA2's inner nets there.
 

@@ -137,6 +137,8 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **Trimmed unit narrower than its join.** On the capacitors of commit 9b7a5d4 the trimmed unit of one capacitor came out 2.02 um wide, and the kit's PCell gives it a TopMetal1 plate of 1.26 um. The joins down its column reached 0.5 um into it from either side, so the plate alone stood between them and the core's DRC failed TM1.a and TM1.b. A join now runs over the whole of a plate whose TopMetal1 is narrower than the join. The extraction's wiring entries stay the same to 0.01 fF.
 
+**UGA2's phase margin on the extraction.** uga_loop broke every loop on the schematic UGA with loads placed by hand, so no loop gain was taken on the drawn UGA2. Opened at its output inside the extracted cda2, with section 1, the test multiplexer and the pin loads around it and the phase lines held, UGA2 read 47.41 degrees in PH1 with the chopper low at fast_hot (50.50 with it high, 51.02 and 54.18 in PH2) in single-bench runs on the layout of commit be6d1d1, against 63.59 with the schematic cda2. The layout script ran a Metal3 track from the pins of every inner net to the spine beside the array, which put 60 to 160 fF of wiring on each of UGA2's inner nodes, 118 fF on the mirror node and 158 fF on the PMOS output gate. UGA2's devices now stand in four rows of their own, the bias above the signal path, ordered so that devices on one inner net stand side by side or one above the other. Nets that stay within those rows keep off the spine, and a Metal4 riser joins their tracks. The mirror node now carries 29 fF and the output gates 34 and 19 fF, and the margin reads 59.47 degrees at fast_hot and 64.74 at typical in single-bench runs. The wiring of x2 and the top plates is unchanged to 0.01 fF, so the sizing request stands. Opened at the inverting input instead, the loop in PH2 keeps the positive path from o2 through C5 and C6 to x2, and the opened circuit is unstable by itself, so the loops open at the output as the schematic ones do.
+
 ## CI time
 
 **CPU budget.** With the 0.8 ms carrier records, the sign-off run of commit 514c82a took 158 minutes and 923 CPU minutes on a machine that also ran five or six filter runs of ours through its first 95 minutes, and the CI run of that commit, on a machine of its own, did not end within its two hours. signoff starts the runs in the order of the rows, the locked ones first. In that run the carrier's three mismatch samples, then the last project rows, started after the switch_charge, 0.1 Vpp carrier and uga_cin runs. With the rows of the longest runs first among the project rows (commit 4b3fca9) they still started 30 and 40 minutes after the first filter run, behind the test-mode and THD runs. Twice as many simulations as cores (commit 91161f4) started them at once, but that run took 109 minutes and 757 CPU minutes of user time, since a run costs more CPU time while two share a core. By top's count near their ends its 0.8 ms carrier runs took about 68 to 74 CPU minutes each, where at eight runs a time the longest 0.36 ms carrier run of commit a181063 took 24 minutes. The mismatch samples now have a sign-off configuration of their own, which CI runs beside the filter's and the core's, each with as many simulations at a time as the machine has cores. The sign-off run of commit f86e17c took 100 minutes and 747 CPU minutes of user time. In the sign-off run of commit a181063 the whole CI run took 57 minutes, and the filter benches' run folders add up to 356 CPU minutes, the carrier's six runs 135 of them, so the item stands in signoff/pending. The sign-off run of commit fa1dd00 took 55 minutes and 322 CPU minutes. The sign-off run of commit 6c2cb6d took 68 minutes and 405 CPU minutes, the carrier's six runs 159 of them. With the test control in Icarus, the breakpoints of the filter rig and the faster uga_dc, the sign-off run of commit ec5d126 still took 78 minutes and 432 CPU minutes, against 30 minutes and 200 CPU minutes. The carrier alone took 193 CPU minutes in six runs (three corners and three mismatch samples at slow_cold), the 0.1 Vpp carrier 27 and the ring 74, each about 1.5 times its single-bench time on the schematic. reltol = 1e-3 would cut the filter runs by half but moved the carrier gain by 0.024 at typical, so it stays at 1e-4. The switch_charge bench (30 CPU minutes) is to run inside the ring bench once the model takes its terms from there.
