@@ -456,11 +456,12 @@ def join_columns(drawing, plates, a, b, filled, centers, middle):
     ra, rb = min(pairs, key=lambda pair: (abs(pair[0] - pair[1]), abs(sum(pair) / 2 - middle)))
     left, right = plates[(a, ra)], plates[(b, rb)]
     if ra == rb:
-        y = (max(left[6][1], right[6][1]) + min(left[6][3], right[6][3])) / 2
+        # on the grid, or snapping both edges of the join takes it under the TopMetal1 width
+        y = snap((max(left[6][1], right[6][1]) + min(left[6][3], right[6][3])) / 2)
         drawing.box(METAL[6], left[6][2] - overlap(left, True), y - BRIDGE,
                     right[6][0] + overlap(right, True), y + BRIDGE)
         return
-    y = (left[6][1] + left[6][3]) / 2
+    y = snap((left[6][1] + left[6][3]) / 2)
     x = centers[b]
     drawing.box(METAL[6], left[6][2] - overlap(left, True), y - BRIDGE, x + BRIDGE, y + BRIDGE)
     if rb < ra:
