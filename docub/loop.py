@@ -111,18 +111,30 @@ def defined(text):
 
 
 def deck_text(deck, header, section, present=()):
-    """The deck with the corner's header, the opened netlist and the leaf cells it lacks, includes made absolute."""
+    """The deck with the corner's header, the opened netlist and the leaf cells it lacks, includes made absolute.
+
+    The header's parameters come again after the deck's own, which would otherwise set vdd at every corner.
+    """
     lines = deck.read_text().splitlines()
     if not lines:
         raise LoopError(f"{deck} is empty")
+    corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    if not any(re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE) for line in corner):
+        raise LoopError(f"{header} sets no vdd")
     out = [lines[0], f".include {header}"]
     out.append(f".include {section}")
     out += [f".include {ROOT / 'spice' / (cell + '.sp')}" for cell in CELLS if cell not in present]
+    placed = False
     for line in lines[1:]:
         match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match and not Path(match.group(1)).is_absolute():
             line = f".include {(deck.parent / match.group(1)).resolve()}"
+        if not placed and re.match(r"^\s*\.(control|end)\b", line, re.IGNORECASE):
+            out += corner
+            placed = True
         out.append(line)
+    if not placed:
+        raise LoopError(f"{deck} has no .control or .end")
     return "\n".join(out) + "\n"
 
 

@@ -78,13 +78,37 @@ def test_missing_or_doubled_section_fails():
 
 # Deck
 
+def write_header(folder, vdd="1.32"):
+    header = folder / "header.spice"
+    header.write_text(f"* fast_hot\n.temp 105\n.param vdd={vdd}\n")
+    return header
+
+
 def test_deck_takes_the_header_the_opened_section_and_only_missing_cells(tmp_path):
-    text = loop.deck_text(CASES / "deck.sp", "/run/header.spice", tmp_path / "cda2_open.spice", {"uga", "tg"})
+    header = write_header(tmp_path)
+    text = loop.deck_text(CASES / "deck.sp", header, tmp_path / "cda2_open.spice", {"uga", "tg"})
     lines = text.splitlines()
-    assert lines[:3] == ["Loop deck, cut down", ".include /run/header.spice", f".include {tmp_path / 'cda2_open.spice'}"]
+    assert lines[:3] == ["Loop deck, cut down", f".include {header}", f".include {tmp_path / 'cda2_open.spice'}"]
     assert f".include {ROOT / 'spice' / 'tmux.sp'}" in lines
     assert f".include {ROOT / 'spice' / 'uga.sp'}" not in lines
     assert f".include {ROOT / 'spice' / 'cda1.sp'}" in lines
+
+
+def test_corner_supply_comes_after_the_decks_own(tmp_path):
+    lines = loop.deck_text(CASES / "deck.sp", write_header(tmp_path), tmp_path / "cda2_open.spice").splitlines()
+    own, corner, control = lines.index(".param vdd=1.2"), lines.index(".param vdd=1.32"), lines.index(".control")
+    assert own < corner < control
+
+
+def test_header_without_a_supply_or_deck_without_control_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* fast_hot\n.temp 105\n")
+    with pytest.raises(loop.LoopError, match="sets no vdd"):
+        loop.deck_text(CASES / "deck.sp", header, tmp_path / "cda2_open.spice")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Loop deck with no end\n.param vdd=1.2\n")
+    with pytest.raises(loop.LoopError, match="no .control or .end"):
+        loop.deck_text(deck, write_header(tmp_path), tmp_path / "cda2_open.spice")
 
 
 # Figures of a run
@@ -129,7 +153,7 @@ def command_environment(tmp_path, monkeypatch, body):
     fake_ngspice(bin_folder, body)
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_DIR", str(run))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "flat.spice"))
     return run
 
