@@ -291,7 +291,7 @@ on the numbering of the tables above.
      - Fit from 250 us of 0.8 ms, with three harmonics.
      - carrier_settled and a synthetic case.
    * - 33
-     - uga_loop judged only schematic UGAs, and the drawn UGA2's wiring left it 47.4 degrees.
+     - uga_loop judged only schematic UGAs, and the drawn UGA2's wiring left it 44.5 degrees.
      - Blocks the stability row.
      - UGA2's devices in rows of their own with local tracks.
      - uga_loop's loops on the extracted cda2.

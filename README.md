@@ -54,57 +54,60 @@ Each line was fully off before the next one started to fall in single-bench runs
 
 ## Results
 
-The sign-off run of commit f86e17c in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with the UGA's current switches and summing stage sized for the one-state offset, the compensation zero in series with its Miller capacitors, the capacitors solved again for that UGA and the two remainders fitted to the ring on the extraction at typical, all as in commit a181063. The 0.6 Vpp carrier runs to 0.8 ms with its gain fitted from 250 us, and the 0.1 Vpp carrier to 0.5 ms with its fit from 100 us. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration and that of its mismatch samples ended SIGNOFF OPEN, since every row they missed stands in signoff/pending with these figures.
+The sign-off run of commit 9606902 in a clean clone (`.ci/run`) ran the filter benches on the extracted cda2, with UGA2's devices in rows of their own, the two remainders fitted again to the ring on that layout and the capacitors solved again for them in commit 485f021. The UGA is as in commit a181063, sized for the one-state offset with the compensation zero in series with its Miller capacitors. The 0.6 Vpp carrier runs to 0.8 ms with its gain fitted from 250 us, and the 0.1 Vpp carrier to 0.5 ms with its fit from 100 us. Section 1 and the other blocks ran on their schematic netlists. It ended with exit status 0. The drawn core passed in its own configuration (SIGNOFF PASS), and the filter's configuration and that of its mismatch samples ended SIGNOFF OPEN, since every row they missed stands in signoff/pending with these figures.
 
-At typical the ring reads 9.842 kHz and Q = 5.376, inside their rows. The 0.6 Vpp carrier reads 1.0297, inside its row, and the 0.1 Vpp carrier 1.0279, so the filter hardly compresses. Moving the fit's start by 100 us moves these gains by 0.031% and 0.019%, and by at most 0.115% at any corner. In the second and third mismatch samples at slow_cold they move by 0.34% and 0.50%, which the project row does not judge, so those two gains are not yet settled to 0.2%. The target gain stays at 1.0589, above the 1.0158 that docub.calibrate gives from these figures, since the capacitors solved for 1.0158, in single-bench runs on their extracted cda2, read 0.9762 at typical and stopped the carrier at slow_cold in the supply ramp (record of design failures, section Target gain from the settled carrier). At fast_hot the ring reads 10.528 kHz and Q = 4.917, and at slow_cold 9.120 kHz and Q = 5.878. Every filter run ended at every corner.
+At typical the ring reads 9.829 kHz and Q = 5.361, inside their rows. The 0.6 Vpp carrier reads 1.0239, inside its row, and the 0.1 Vpp carrier 1.0274, so the filter hardly compresses. Moving the fit's start by 100 us moves these gains by 0.030% and 0.024%, and by at most 0.109% at any corner. In the three mismatch samples at slow_cold they move by 2.09%, 0.98% and 0.73%, which the project row does not judge, so those gains are not settled to 0.2%. The target gain stays at 1.0589, above the 1.0158 that docub.calibrate gave from the figures of commit f86e17c, since the capacitors solved for 1.0158, in single-bench runs on their extracted cda2, read 0.9762 at typical and stopped the carrier at slow_cold in the supply ramp (record of design failures, section Target gain from the settled carrier). At fast_hot the ring reads 10.442 kHz and Q = 4.857, and at slow_cold 9.177 kHz and Q = 5.856. Every filter run ended at every corner.
+
+Every loop of uga_loop holds at least 55.92 degrees, UGA1 in PH1 at fast_hot. UGA2 opened inside the extracted cda2 reads at least 56.54 degrees at fast_hot (PH1, chopper low), 64.84 at typical and 77.22 at slow_cold.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 1.0297 | typical | met, extracted cda2 |
-| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.7156 | fast_hot (0.7945 at slow_cold) | missed, extracted cda2 |
-| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 9.120 (9.842 at typical, 10.528 at fast_hot) | slow_cold | missed, extracted cda2 |
-| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 5.878 (5.376 at typical, 4.917 at fast_hot) | slow_cold | missed, extracted cda2 |
+| gain at the 10 kHz carrier, 0.6 Vpp from 1 kohm, at typical | 0.95 to 1.05 V/V | 1.0239 | typical | met, extracted cda2 |
+| gain at the 10 kHz carrier, within 1 dB at every corner | 0.89 to 1.12 V/V | 0.7370 | fast_hot (0.8256 at slow_cold) | missed, extracted cda2 |
+| centre frequency fitted from the step-response ringing | 9.7 to 10.3 kHz | 9.177 (9.829 at typical, 10.442 at fast_hot) | slow_cold | missed, extracted cda2 |
+| pole Q fitted from the step-response ringing | 4.2 to 5.8 | 5.856 (5.361 at typical, 4.857 at fast_hot) | slow_cold | missed, extracted cda2 |
 | UGA gain as operated, 0.15 V to VDD - 0.15 V, 1.08 V | 0.99 to 1 V/V | 0.98753 and 1.00304 | 800 mismatch samples | missed on the schematic |
 | UGA offset sigma, untrimmed, at mid-supply | at most 4 mV | 2.766 | slow_cold, -40 C, 200 samples | met on the schematic |
 | UGA one-state offset sigma at 0.15 V | at most 4 mV | 3.325 | fast_hot, -40 C, 200 samples | met on the schematic |
 | UGA one-state offset sigma at VDD - 0.15 V | at most 4 mV | 3.341 | slow_cold, 105 C, 200 samples | met on the schematic |
 | UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.247 | slow_cold | met on the schematic |
-| loop phase margin of every feedback amplifier | at least 50 deg | 55.92 | fast_hot | met on the schematic |
+| loop phase margin of every feedback amplifier | at least 50 deg | 55.92 (UGA2 in cda2 56.54) | fast_hot | met, UGA2 on extracted cda2 |
 | start-up time of the bias, fast and slow ramps | at most 20 us | 1.318 | slow_cold | met on the schematic |
-| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0418 | fast_hot | met, extracted cda2 |
+| test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0430 | fast_hot | met, extracted cda2 |
 | supply power of the running filter | at most 300 uW | 248.2 | typical | met, extracted cda2 |
-| o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.2245 and 0.8244 | slow_cold, 3 samples | met, extracted cda2 |
-| carrier gain under mismatch | 0.89 to 1.12 V/V | 0.7720 | slow_cold, 3 samples | missed, extracted cda2 |
-| THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -44.86 | typical | missed, extracted cda2 |
-| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0279 | typical | met, extracted cda2 |
-| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 11.44 | typical | missed, extracted cda2 |
-| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 5.17 | typical | missed, extracted cda2 |
-| change of the 0.6 Vpp carrier gain when its fit starts 100 us later (project row) | at most 0.2 % | 0.115 | fast_hot | met, extracted cda2 |
-| change of the 0.1 Vpp carrier gain when its fit starts 100 us later (project row) | at most 0.2 % | 0.019 | typical | met, extracted cda2 |
+| o1 and o2 within 0.15 to 0.93 V under mismatch, 0.6 Vpp carrier | 0.15 to 0.93 V | 0.1996 and 0.8667 | slow_cold, 3 samples | met, extracted cda2 |
+| carrier gain under mismatch | 0.89 to 1.12 V/V | 0.8139 | slow_cold, 3 samples | missed, extracted cda2 |
+| THD at VOUT, 0.8 Vpp carrier (stretch row) | at most -60 dBc | -45.12 | typical | missed, extracted cda2 |
+| gain at the carrier, 0.1 Vpp (stretch row) | 0.95 to 1.05 V/V | 1.0274 | typical | met, extracted cda2 |
+| spread of the switch-charge slopes, weighted for Q (project row) | at most 4 % | 11.35 | typical | missed, extracted cda2 |
+| spread of the switch-charge slopes, weighted for f0 (project row) | at most 1 % | 5.12 | typical | missed, extracted cda2 |
+| change of the 0.6 Vpp carrier gain when its fit starts 100 us later (project row) | at most 0.2 % | 0.109 | fast_hot | met, extracted cda2 |
+| change of the 0.1 Vpp carrier gain when its fit starts 100 us later (project row) | at most 0.2 % | 0.024 | typical | met, extracted cda2 |
 | UGA input capacitance spread over the swing (project row) | at most 8 fF | 5.61 | typical | met on the schematic |
 
-The sign-off table of the tool says 'schematic' for every row, since section 1 and the other blocks have no layout. The rows marked extracted above ran with cda2's extraction. The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured.
+The sign-off table of the tool says 'schematic' for every row but the stability row, whose bench names cda2 as its cell, since section 1 and the other blocks have no layout. The rows marked extracted above ran with cda2's extraction. The real-number model, the logic bench, the reset test and the flow are not built, so their rows stand in signoff/pending unmeasured.
 
 ### CPU time
 
-Each bench's time in the sign-off run of commit f86e17c, taken from the file times of its run folders (one ngspice thread a run). CI runs the core's, the filter's and the mismatch samples' configurations side by side, each with eight runs at a time, so up to twelve runs shared the eight cores and a run's minutes are longer than it would take alone. The carrier's three runs in the filter's configuration are its corners, and the three in the mismatch configuration are the samples at slow_cold.
+Each bench's time in the sign-off run of commit 9606902, taken from the file times of its run folders (one ngspice thread a run). CI runs the core's, the filter's and the mismatch samples' configurations side by side, each with eight runs at a time, so up to twelve runs shared the eight cores and a run's minutes are longer than it would take alone. The carrier's three runs in the filter's configuration are its corners, and the three in the mismatch configuration are the samples at slow_cold.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| bias_start | 3 | 0.5 | 0.2 |
-| carrier | 3 | 283.8 | 95.7 |
-| carrier (mismatch) | 3 | 283.3 | 94.8 |
-| carrier_small | 1 | 57.3 | 57.3 |
-| ring | 3 | 84.3 | 28.5 |
-| switch_charge | 3 | 88.3 | 35.5 |
-| testmode | 3 | 69.1 | 23.4 |
-| thd | 1 | 46.1 | 46.1 |
-| uga_cin | 3 | 0.7 | 0.3 |
-| uga_dc | 800 | 65.8 | 0.2 |
-| uga_loop | 3 | 3.3 | 1.4 |
-| uga_settle | 1 | 10.8 | 10.8 |
+| bias_start | 3 | 0.7 | 0.3 |
+| carrier | 3 | 294.6 | 98.5 |
+| carrier (mismatch) | 3 | 291.4 | 98.6 |
+| carrier_small | 1 | 104.4 | 104.4 |
+| core_settle (core) | 1 | 7.8 | 7.8 |
+| ring | 3 | 100.8 | 33.7 |
+| switch_charge | 3 | 88.0 | 37.2 |
+| testmode | 3 | 189.4 | 66.2 |
+| thd | 1 | 89.3 | 89.3 |
+| uga_cin | 3 | 1.0 | 0.4 |
+| uga_dc | 800 | 79.7 | 0.4 |
+| uga_loop | 3 | 22.3 | 8.9 |
+| uga_settle | 1 | 9.4 | 9.4 |
 
-The whole CI run took 100 minutes and 747 CPU minutes of user time, and the run folders add up to 993.3 minutes, against an aim of 30 minutes and 200 CPU minutes, so it stands in signoff/pending. The sign-off run of commit 514c82a, with the mismatch samples among the filter's rows, took 158 minutes on a shared machine, and its CI run did not end within two hours (record of design failures, section CI time). The sign-off run of commit a181063, with 0.36 ms carrier records, took 57 minutes and 356 CPU minutes. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
+The whole CI run took 105 minutes and 767 CPU minutes of user time, and the run folders add up to 1,278.7 minutes, against an aim of 30 minutes and 200 CPU minutes, so it stands in signoff/pending. The sign-off run of commit f86e17c took 100 minutes and 747 CPU minutes, and that of commit 514c82a, with the mismatch samples among the filter's rows, 158 minutes on a shared machine, and its CI run did not end within two hours (record of design failures, section CI time). The sign-off run of commit a181063, with 0.36 ms carrier records, took 57 minutes and 356 CPU minutes. About 84% of a filter run's analysis is the evaluation of the PSP model, almost all of it at the four clock edges and the timed events after each phase end, and the fits need their whole records (record of design failures, section CI time).
 
 ## Getting started
 
@@ -123,39 +126,41 @@ The tests:
 
 The project needs `signoff`, the tested sign-off command installed on this machine (`signoff help`). It judges every row of the specification in `signoff/docub.toml`, which includes the locked limits `signoff/docub.limits.toml` unchanged. Only a last line of SIGNOFF PASS is signed off. Every row not met yet, and every part of the specification not built yet, stands in `signoff/pending` with its reason, which CI prints. The five rows on the running filter's mismatch samples are in a configuration of their own, `signoff/mismatch.toml`, and both filter configurations take the simulator settings, cells and benches from `signoff/common/filter.toml`. signoff starts the runs in the order of the rows, the locked ones first, so among the filter's rows the 0.8 ms samples started behind the test-mode and THD runs and ended last. CI runs the configurations side by side.
 
+uga_loop takes UGA2's loops on the drawn section, where no deck can open a net inside an extracted cell. It is a command bench on cda2. `python3 -m docub.loop` writes the section's netlist, extracted or schematic, with UGA2's output devices and Miller capacitors on a port of their own, and runs `benches/uga_loop.sp` on it. The other loops of that deck open at the schematic UGA's output as before.
+
 ## Drawn core
 
 The second section, cda2, is drawn by `scripts/cda2_layout.py` from its netlists and the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, ntap1 and ptap1), so a new capacitor solve needs only `make layout`, which writes `build/layout/cda2.gds`. The transistors stand in rows above the MIM array, each row over a channel of Metal3 tracks. UGA2's devices take four rows of their own, its bias above its signal path, and the section's other switches stand in the two bias rows. Devices on one inner net of UGA2 stand side by side or one above the other, and a net that stays within these rows has tracks that span its pins alone, joined across rows by a Metal4 riser. Every other track runs right to its net's Metal4 line in a spine beside the array, where the ports are labelled.
 
 The top plates and the input node x2 keep off those long tracks, since their wiring capacitance does not follow the MIM between corners. Each top-plate net takes whole columns of the array: cs2_top the middle one, c4_top one on either side of it, and t2 (the tops of Co2, C5 and C6) three at each edge. Its plates are joined on TopMetal1 straight across the gaps, down each column and between neighbouring columns of one net, and columns of different nets stand 2.2 um further apart. The switches of the top plates and every device on x2, UGA2's input chopper among them, stand in a PMOS and an NMOS row of their own, centred right above the array. Below these two rows x2 and the top plates have the first tracks, short ones that span their pins alone, with a free track or a supply between them. Each run of a net's columns drops from there on Metal4 to a TopVia1 and a short TopMetal1 stub into its column nearest the centre. Bottom plates that follow one another down a column on one net are joined on Metal5, so only the lowest of each run has a tab to a track, Cs2's bottom plate, which floats once pb has opened, lies between UGA2's bias input and vss in the spine, and vcm parts C6's bottom plate from UGA2's inner nets there.
 
-The 112 MIM units of the present caps2 stand in columns, each column on one top-plate net. Within each net's columns, equal units of each capacitor go out in point-symmetric pairs, ring by ring from the centre, and the left-over units of one capacitor (an odd whole unit and its trimmed unit) face each other across the centre. As `make layout` prints for the present capacitors, the area centroids lie 0.67 um (C4), 0.40 um (Cs2), 0.03 um (Co2) and 0.38 um (C5) from the array's centre. C6's single unit stands in the t2 column nearest the centre, 32.6 um from it. UGA2's two Miller capacitors stand in a row below the array.
+The 112 MIM units of the present caps2 stand in columns, each column on one top-plate net. Within each net's columns, equal units of each capacitor go out in point-symmetric pairs, ring by ring from the centre, and the left-over units of one capacitor (an odd whole unit and its trimmed unit) face each other across the centre. As `make layout` prints for the present capacitors, the area centroids lie 0.79 um (C4), 0.35 um (Cs2), 0.11 um (Co2) and 0.44 um (C5) from the array's centre. C6's single unit stands in the t2 column nearest the centre, 32.6 um from it. UGA2's two Miller capacitors stand in a row below the array.
 
-`signoff run signoff/core.toml` judges the drawn section in its own configuration of kind analog, which includes the locked `signoff/core.limits.toml`. It runs the kit's DRC deck, LVS against the netlists, the extraction, the core_settle bench on the extracted section, and a planted fault, a TopVia1 left out of the leftmost top-plate drop, which LVS must catch. `signoff/docub.toml` points cda2 at the same GDS, so the filter benches run its extracted netlist. Figures of the core's sign-off run of commit a181063 in a clean clone (`.ci/run`), on its extraction and the capacitors of commit 9b7a5d4:
+`signoff run signoff/core.toml` judges the drawn section in its own configuration of kind analog, which includes the locked `signoff/core.limits.toml`. It runs the kit's DRC deck, LVS against the netlists, the extraction, the core_settle bench on the extracted section, and a planted fault, a TopVia1 left out of the leftmost top-plate drop, which LVS must catch. `signoff/docub.toml` points cda2 at the same GDS, so the filter benches run its extracted netlist. Figures of the core's sign-off run of commit 9606902 in a clean clone (`.ci/run`), on its extraction and the capacitors solved in commit 485f021:
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | netlists match uniquely |
-| Area | 71,164 um2 |
-| Wiring capacitance | 3,287 fF in all |
-| UGA2 settling to 0.1% in PH2, slow_cold, extracted | 0.683 us (at most 1.5 us) |
+| Area | 65,224 um2 |
+| Wiring capacitance | 2,211 fF in all |
+| UGA2 settling to 0.1% in PH2, slow_cold, extracted | 0.714 us (at most 1.5 us) |
 | Planted fault (missing TopVia1 on one top-plate drop) | caught by LVS |
 
-The extracted wiring capacitance of the nets that set f0 and Q, now from the extraction in the core's sign-off run of commit a181063, with that of the first cut, which joined every plate through the channel tracks and the spine:
+The extracted wiring capacitance of the nets that set f0 and Q, now from the extraction in the core's sign-off run of commit 9606902, with that of the first cut, which joined every plate through the channel tracks and the spine:
 
 | Net | First cut (fF) | Now (fF) |
 |---|---|---|
 | x2 | 53.0 | 21.8 |
-| t2 | 490.3 | 172.2 |
-| c4_top | 385.8 | 72.9 |
+| t2 | 490.3 | 171.9 |
+| c4_top | 385.8 | 72.8 |
 | cs2_top | 271.4 | 44.5 |
-| c4_bottom | 360.7 | 244.1 |
-| cs2_bottom | 203.5 | 137.9 |
-| c5_bottom | 373.9 | 407.7 |
-| c6_bottom | 114.6 | 152.0 |
-| o2 | 156.8 | 169.8 |
-| vcm | 463.6 | 237.5 |
+| c4_bottom | 360.7 | 208.2 |
+| cs2_bottom | 203.5 | 127.1 |
+| c5_bottom | 373.9 | 371.6 |
+| c6_bottom | 114.6 | 116.2 |
+| o2 | 156.8 | 142.3 |
+| vcm | 463.6 | 188.0 |
 
 Most of what is left on the top plates belongs to the MIM units themselves. The array extracted alone, plates and TopMetal1 bridges with no other wiring, puts about 120 fF on t2, 46 fF on c4_top and 22 fF on cs2_top, which is the fringe of each unit's TopMetal1 plate onto its own Metal5 bottom plate and the substrate, about 1.8 fF a unit. Those figures are for the capacitors of commit c1fedd9. The capacitors are solved from the extraction of the present layout, which the request's wiring entries give.
 
@@ -168,7 +173,7 @@ Most of what is left on the top plates belongs to the MIM units themselves. The 
 | spice | One block a file: uga, vcmbuf, bias, tg, phdrv, tmux, the generated caps1 and caps2, the sections cda1 and cda2, the top docub, and the estimated wire loads in wires.sp |
 | rtl, scripts | The test control in SystemVerilog and its Yosys script, and the layout scripts of the drawn core |
 | benches | ngspice decks, one for each bench |
-| docub | The sizing solver, the measurement code that the benches' post scripts use, and the gate netlister |
+| docub | The sizing solver, the measurement code that the benches' post scripts use, the command that opens UGA2's loop inside cda2 for uga_loop, and the gate netlister |
 | design | The sizing request with the parasitic estimates and their sources |
 | doc | The capacitor record, the design review and the design failures |
 | tests | Tests, with our own inputs in tests/cases and planted faults in tests/faults |

@@ -137,15 +137,15 @@ Prediction of the drawn capacitors, and the ring runs that check it:
 
 | Corner | f0 kHz | f0 error % | Q | Ring f0 kHz | Ring Q |
 |---|---|---|---|---|---|
-| typical | 9.8299 | -1.70 | 5.345 | 9.842 | 5.376 |
-| slow_cold | 9.4806 | -5.19 | 5.418 | 9.120 | 5.878 |
-| fast_hot | 10.5174 | +5.17 | 4.581 | 10.528 | 4.917 |
+| typical | 9.8299 | -1.70 | 5.345 | 9.829 | 5.361 |
+| slow_cold | 9.4806 | -5.19 | 5.418 | 9.177 | 5.856 |
+| fast_hot | 10.5174 | +5.17 | 4.581 | 10.442 | 4.857 |
 
 Ring runs:
 
-- typical: ring bench on the extracted cda2, single-bench run on commit 9b7a5d4
-- slow_cold: ring bench on the extracted cda2, single-bench run on commit 9b7a5d4
-- fast_hot: ring bench on the extracted cda2, single-bench run on commit 9b7a5d4
+- typical: ring bench on the extracted cda2, sign-off run of commit 9606902
+- slow_cold: ring bench on the extracted cda2, sign-off run of commit 9606902
+- fast_hot: ring bench on the extracted cda2, sign-off run of commit 9606902
 
 Best choice at each unit within 150 pF, with the error of the worst corner as a share of its window:
 
