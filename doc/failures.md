@@ -139,7 +139,7 @@ Each entry is a failure met while designing, with its cause and the fix we made.
 
 **UGA2's phase margin on the extraction.** uga_loop broke every loop on the schematic UGA with loads placed by hand, so no loop gain was taken on the drawn UGA2. Opened at its output inside the extracted cda2, with section 1, the test multiplexer and the pin loads around it and the phase lines held, UGA2 read 44.49 degrees in PH1 with the chopper low at fast_hot (47.91 with it high, 49.39 and 52.82 in PH2) in single-bench runs on the layout of commit be6d1d1, against 60.37 with the schematic cda2. The layout script ran a Metal3 track from the pins of every inner net to the spine beside the array, which put 60 to 160 fF of wiring on each of UGA2's inner nodes, 118 fF on the mirror node and 158 fF on the PMOS output gate. UGA2's devices now stand in four rows of their own, the bias above the signal path, ordered so that devices on one inner net stand side by side or one above the other. Nets that stay within those rows keep off the spine, and a Metal4 riser joins their tracks. The mirror node now carries 29 fF and the output gates 34 and 19 fF. In the sign-off run of commit 9606902 UGA2 reads at least 56.54 degrees at fast_hot (PH1, chopper low), 64.84 at typical and 77.22 at slow_cold, against 60.37 at fast_hot with the schematic cda2. Opened at the inverting input instead, the loop in PH2 keeps the positive path from o2 through C5 and C6 to x2, and the opened circuit is unstable by itself, so the loops open at the output as the schematic ones do.
 
-**x2's island after the redraw.** The shorter tracks also took about 70 fF from each of UGA2's input gates, and the input chopper joins one of them to x2 in each state. In a single-bench run on commit 2dc6880 the ring at typical fell from 9.842 to 9.1516 kHz and Q from 5.376 to 4.6977. Fitted to that ring, x2's remainder fell from 49.08 to 14.35 fF and x1's moved from -39.98 to -41.70 fF. Solved again with the target gain held at 1.0589, Cs2 took back about 35 fF, the unit grew from 177.34 to 178.87 fF, and the redrawn section's wiring entries moved by at most 0.26 fF, which a second solve left as it was. In the sign-off run of commit 9606902 the ring reads 9.829 kHz and Q = 5.361 at typical, against the 9.830 kHz and 5.345 that the charge equations give, and 9.177 kHz and 5.856 at slow_cold and 10.442 kHz and 4.857 at fast_hot. The 0.6 Vpp carrier reads 1.0239 at typical, 0.8256 at slow_cold and 0.7370 at fast_hot, and 0.8139 to 0.8516 in the mismatch samples, each nearer its row than before. The mismatch samples' gains now move by 2.09%, 0.98% and 0.73% when their fit starts 100 us later, against 0.06%, 0.34% and 0.50% before.
+**x2's island after the redraw.** The shorter tracks also took about 70 fF from each of UGA2's input gates, and the input chopper joins one of them to x2 in each state. In a single-bench run on commit 2dc6880 the ring at typical fell from 9.842 to 9.1516 kHz and Q from 5.376 to 4.6977. Fitted to that ring, x2's remainder fell from 49.08 to 14.35 fF and x1's moved from -39.98 to -41.70 fF. Solved again with the target gain held at 1.0589, Cs2 took back about 35 fF, the unit grew from 177.34 to 178.87 fF, and the redrawn section's wiring entries moved by at most 0.26 fF, which a second solve left as it was. In the sign-off run of commit 9606902 the ring reads 9.829 kHz and Q = 5.361 at typical, against the 9.830 kHz and 5.345 that the charge equations give, and 9.177 kHz and 5.856 at slow_cold and 10.442 kHz and 4.857 at fast_hot. The 0.6 Vpp carrier reads 1.0239 at typical, and 0.8256 at slow_cold, 0.7370 at fast_hot and 0.8139 to 0.8516 in the mismatch samples, each of these three nearer its row than before. The mismatch samples' gains now move by 2.09%, 0.98% and 0.73% when their fit starts 100 us later, against 0.06%, 0.34% and 0.50% before.
 
 **Loop command at the deck's supply.** uga_loop's command first put the corner's header ahead of the deck, and the deck's own `.param vdd=1.2` then held at every corner, so its runs at fast_hot and slow_cold ran at 1.2 V, where UGA2 read 47.41 and 59.47 degrees at fast_hot on the old and new layouts. The command now sets the corner's parameters again after the deck's, as signoff does for plain decks, and the schematic loops read as the plain deck did, UGA1 in PH1 at 55.92 degrees at fast_hot.
 
