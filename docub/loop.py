@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,8 +16,6 @@ OUTPUT = "o2"
 # The opened output's driven side, a new last port of the opened section
 DRIVEN = "amp"
 SUPPLIES = {"vdd", "vss"}
-# Leaf cells that the deck instantiates beside the section, from their schematics
-CELLS = ["uga", "vcmbuf", "bias", "tg", "tmux", "caps1"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 # ngspice warns that gmin and source stepping failed before its transient operating point takes
@@ -110,7 +109,16 @@ def defined(text):
     return {line.split()[1] for line in logical_lines(text) if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
 
 
-def deck_text(deck, header, section, present=()):
+def library_files(config):
+    """Schematic of each leaf cell of a configuration's [library], as signoff gives them to a plain deck."""
+    try:
+        library = tomllib.loads(Path(config).read_text())["library"]
+        return {cell: [ROOT / pattern.format(cell=cell) for pattern in library["schematic"]] for cell in library["cells"]}
+    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise LoopError(f"{config} gives no [library] cells and schematic: {error}") from error
+
+
+def deck_text(deck, header, section, cells, present=()):
     """The deck with the corner's header, the opened netlist and the leaf cells it lacks, includes made absolute.
 
     The header's parameters come again after the deck's own, which would otherwise set vdd at every corner.
@@ -123,7 +131,7 @@ def deck_text(deck, header, section, present=()):
         raise LoopError(f"{header} sets no vdd")
     out = [lines[0], f".include {header}"]
     out.append(f".include {section}")
-    out += [f".include {ROOT / 'spice' / (cell + '.sp')}" for cell in CELLS if cell not in present]
+    out += [f".include {path}" for cell, paths in cells.items() if cell not in present for path in paths]
     placed = False
     for line in lines[1:]:
         match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
@@ -158,6 +166,7 @@ def figures(output, messages=""):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m docub.loop", description=__doc__)
     parser.add_argument("deck", help="loop-gain deck, with the cells it needs and the opened section")
+    parser.add_argument("--library", required=True, help="configuration whose [library] gives the leaf cells")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -173,7 +182,8 @@ def main(argv=None):
         section = folder / f"{OPENED}.spice"
         section.write_text(opened)
         run = folder / "run.sp"
-        run.write_text(deck_text(Path(args.deck).resolve(), header, section, defined(text)))
+        cells = library_files(args.library)
+        run.write_text(deck_text(Path(args.deck).resolve(), header, section, cells, defined(text)))
         result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (folder / "run.log").write_text(log)

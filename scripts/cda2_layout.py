@@ -750,6 +750,8 @@ def main():
         # clear of other risers and of the net's own pads, so that vias do not stack
         free = [x for x in (snap(low + 0.05 * i) for i in range(int((high - low) / 0.05) + 1))
                 if all(abs(x - other) >= TRACK for other in [*risers.values(), *pads])]
+        if not free:
+            raise SystemExit(f"no place for the riser of {net} between {low} and {high} um")
         risers[net] = min(free, key=lambda x: (sum(max(a - x, 0.0, x - b) for a, b in spans), abs(x - (low + high) / 2)))
         for row in held[net]:
             extent[(row, net)].append(risers[net])

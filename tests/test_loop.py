@@ -86,7 +86,8 @@ def write_header(folder, vdd="1.32"):
 
 def test_deck_takes_the_header_the_opened_section_and_only_missing_cells(tmp_path):
     header = write_header(tmp_path)
-    text = loop.deck_text(CASES / "deck.sp", header, tmp_path / "cda2_open.spice", {"uga", "tg"})
+    cells = loop.library_files(ROOT / "signoff" / "common" / "filter.toml")
+    text = loop.deck_text(CASES / "deck.sp", header, tmp_path / "cda2_open.spice", cells, {"uga", "tg"})
     lines = text.splitlines()
     assert lines[:3] == ["Loop deck, cut down", f".include {header}", f".include {tmp_path / 'cda2_open.spice'}"]
     assert f".include {ROOT / 'spice' / 'tmux.sp'}" in lines
@@ -95,7 +96,7 @@ def test_deck_takes_the_header_the_opened_section_and_only_missing_cells(tmp_pat
 
 
 def test_corner_supply_comes_after_the_decks_own(tmp_path):
-    lines = loop.deck_text(CASES / "deck.sp", write_header(tmp_path), tmp_path / "cda2_open.spice").splitlines()
+    lines = loop.deck_text(CASES / "deck.sp", write_header(tmp_path), tmp_path / "cda2_open.spice", {}).splitlines()
     own, corner, control = lines.index(".param vdd=1.2"), lines.index(".param vdd=1.32"), lines.index(".control")
     assert own < corner < control
 
@@ -104,11 +105,28 @@ def test_header_without_a_supply_or_deck_without_control_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* fast_hot\n.temp 105\n")
     with pytest.raises(loop.LoopError, match="sets no vdd"):
-        loop.deck_text(CASES / "deck.sp", header, tmp_path / "cda2_open.spice")
+        loop.deck_text(CASES / "deck.sp", header, tmp_path / "cda2_open.spice", {})
     deck = tmp_path / "deck.sp"
     deck.write_text("Loop deck with no end\n.param vdd=1.2\n")
     with pytest.raises(loop.LoopError, match="no .control or .end"):
-        loop.deck_text(deck, write_header(tmp_path), tmp_path / "cda2_open.spice")
+        loop.deck_text(deck, write_header(tmp_path), tmp_path / "cda2_open.spice", {})
+
+
+def test_leaf_cells_come_from_the_filter_configuration():
+    cells = loop.library_files(ROOT / "signoff" / "common" / "filter.toml")
+    assert cells["uga"] == [ROOT / "spice" / "uga.sp"]
+    assert {"tmux", "bias", "vcmbuf", "tg", "caps1"} <= set(cells)
+    assert "cda2" not in cells
+
+
+def test_configuration_without_a_library_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[spice]\noptions = "reltol=1e-4"\n')
+    with pytest.raises(loop.LoopError, match="no \\[library\\]"):
+        loop.library_files(config)
+    config.write_text("[library\n")
+    with pytest.raises(loop.LoopError):
+        loop.library_files(config)
 
 
 # Figures of a run
@@ -160,7 +178,7 @@ def command_environment(tmp_path, monkeypatch, body):
 
 def test_command_prints_the_run_figures(tmp_path, monkeypatch, capsys):
     run = command_environment(tmp_path, monkeypatch, 'echo "phase_margin_deg = 51.25"\n')
-    assert loop.main([str(CASES / "deck.sp")]) == 0
+    assert loop.main([str(CASES / "deck.sp"), "--library", str(ROOT / "signoff" / "common" / "filter.toml")]) == 0
     assert capsys.readouterr().out == "phase_margin_deg = 51.25\n"
     assert ".subckt cda2_open" in (run / "cda2_open.spice").read_text()
     assert (run / "run.sp").read_text().startswith("Loop deck, cut down\n")
@@ -168,15 +186,15 @@ def test_command_prints_the_run_figures(tmp_path, monkeypatch, capsys):
 
 def test_command_fails_when_ngspice_fails(tmp_path, monkeypatch):
     command_environment(tmp_path, monkeypatch, 'echo "phase_margin_deg = 51.25"\nexit 1\n')
-    assert loop.main([str(CASES / "deck.sp")]) == 1
+    assert loop.main([str(CASES / "deck.sp"), "--library", str(ROOT / "signoff" / "common" / "filter.toml")]) == 1
 
 
 def test_command_fails_on_a_broken_section(tmp_path, monkeypatch):
     command_environment(tmp_path, monkeypatch, 'echo "phase_margin_deg = 51.25"\n')
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "no_amplifier.spice"))
-    assert loop.main([str(CASES / "deck.sp")]) == 1
+    assert loop.main([str(CASES / "deck.sp"), "--library", str(ROOT / "signoff" / "common" / "filter.toml")]) == 1
 
 
 def test_command_needs_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert loop.main([str(CASES / "deck.sp")]) == 2
+    assert loop.main([str(CASES / "deck.sp"), "--library", str(ROOT / "signoff" / "common" / "filter.toml")]) == 2

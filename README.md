@@ -71,7 +71,7 @@ Every loop of uga_loop holds at least 55.92 degrees, UGA1 in PH1 at fast_hot. UG
 | UGA one-state offset sigma at 0.15 V | at most 4 mV | 3.325 | fast_hot, -40 C, 200 samples | met on the schematic |
 | UGA one-state offset sigma at VDD - 0.15 V | at most 4 mV | 3.341 | slow_cold, 105 C, 200 samples | met on the schematic |
 | UGA settling to 0.1% after a 0.5 V step into its next stage | at most 1.5 us | 1.247 | slow_cold | met on the schematic |
-| loop phase margin of every feedback amplifier | at least 50 deg | 55.92 (UGA2 in cda2 56.54) | fast_hot | met, UGA2 on extracted cda2 |
+| loop phase margin of every feedback amplifier | at least 50 deg | 55.92 (UGA2 in cda2 56.54) | fast_hot | met, UGA1 on the schematic, UGA2 on extracted cda2 |
 | start-up time of the bias, fast and slow ramps | at most 20 us | 1.318 | slow_cold | met on the schematic |
 | test-mode gain against the in-filter gain, UGA1 and UGA2 | at most 0.2 % | 0.0430 | fast_hot | met, extracted cda2 |
 | supply power of the running filter | at most 300 uW | 248.2 | typical | met, extracted cda2 |
@@ -126,7 +126,7 @@ The tests:
 
 The project needs `signoff`, the tested sign-off command installed on this machine (`signoff help`). It judges every row of the specification in `signoff/docub.toml`, which includes the locked limits `signoff/docub.limits.toml` unchanged. Only a last line of SIGNOFF PASS is signed off. Every row not met yet, and every part of the specification not built yet, stands in `signoff/pending` with its reason, which CI prints. The five rows on the running filter's mismatch samples are in a configuration of their own, `signoff/mismatch.toml`, and both filter configurations take the simulator settings, cells and benches from `signoff/common/filter.toml`. signoff starts the runs in the order of the rows, the locked ones first, so among the filter's rows the 0.8 ms samples started behind the test-mode and THD runs and ended last. CI runs the configurations side by side.
 
-uga_loop takes UGA2's loops on the drawn section, where no deck can open a net inside an extracted cell. It is a command bench on cda2. `python3 -m docub.loop` writes the section's netlist, extracted or schematic, with UGA2's output devices and Miller capacitors on a port of their own, and runs `benches/uga_loop.sp` on it. The other loops of that deck open at the schematic UGA's output as before.
+uga_loop takes UGA2's loops on the drawn section, where no deck can open a net inside an extracted cell. It is a command bench on cda2. `python3 -m docub.loop` writes the section's netlist, extracted or schematic, with UGA2's output devices and Miller capacitors on a port of their own, and runs `benches/uga_loop.sp` on it with the leaf cells of the filter's `[library]`, as signoff gives them to a plain deck. The other loops of that deck open at the schematic UGA's output as before.
 
 ## Drawn core
 
@@ -147,7 +147,7 @@ The 112 MIM units of the present caps2 stand in columns, each column on one top-
 | UGA2 settling to 0.1% in PH2, slow_cold, extracted | 0.714 us (at most 1.5 us) |
 | Planted fault (missing TopVia1 on one top-plate drop) | caught by LVS |
 
-The extracted wiring capacitance of the nets that set f0 and Q, now from the extraction in the core's sign-off run of commit 9606902, with that of the first cut, which joined every plate through the channel tracks and the spine:
+The extracted wiring capacitance of the nets that set f0 and Q, now from the extraction in the core's sign-off run of commit 9606902, with that of the first cut as drawn before commit b4df6e6, which joined every plate through the channel tracks and the spine:
 
 | Net | First cut (fF) | Now (fF) |
 |---|---|---|
